@@ -33,10 +33,10 @@ print stage_high_drop_v
 let out = v(out)
 let half = top/2
 let start = 3.5u
-let count_from = time ge start
-let high = (out gt half) * count_from
-let points = length(high)
-let steps = high[1,points-1] - high[0,points-2]
+let counting = time ge start
+let above = out gt half
+let points = length(above)
+let steps = (above[1,points-1] - above[0,points-2]) * counting[0,points-2]
 let out_rises = mean(steps gt 0)*(points-1)
 print out_rises
 .endc

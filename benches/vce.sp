@@ -11,13 +11,19 @@ Vrst rst 0 pulse(0 {vdd} {rst_delay} 2n 2n 548n 1u)
 xdut vdd 0 ibias vin rst ramp out vtc
 Cout out 0 50f
 
+* A copy of QD outside the cell, held at QD's voltage, carries QD's current, since a device probe inside the
+* cell changes its name once the cell is extracted. The current is read in the emitter lead, because the
+* collector also leaks into the substrate.
+Breplica replica 0 v=v(xdut.xcomp.e)-v(ramp)
+Xreplica replica replica emitter 0 npn13G2 Nx=1
+Vreplica emitter 0 0
+
 .control
 set num_threads=1
 define larger(a, b) (a + b + abs(a - b))/2
 define smaller(a, b) (a + b - abs(a - b))/2
 
 * run 1: power-up at VIN = B with RST low, then ramps and reset edges at B, then at A
-save all @q.xdut.xcomp.xqd.qnpn13g2[ie]
 tran 2n 8u uic
 let vce_q1 = v(xdut.xcomp.c1) - v(xdut.xcomp.e)
 let vce_q2 = v(xdut.xcomp.c2) - v(xdut.xcomp.e)
@@ -33,9 +39,8 @@ let window = (ramp ge 1.1) * (ramp le 2.1) * (v(rst) lt 1) * (time ge 2.6u)
 let vce_window_min_v = vecmin(smaller(vce_q1, vce_q2)*window + 9*(1 - window))
 print vce_window_min_v
 
-* E-to-RAMP diode current at the end of a reset with VIN = B
-let reset_diode = @q.xdut.xcomp.xqd.qnpn13g2[ie]
-meas tran reset_diode_end find reset_diode at=4.549u
+* E-to-RAMP diode current at the end of a reset with VIN = B, either sign
+meas tran reset_diode_end find i(vreplica) at=4.549u
 let reset_diode_na = abs(reset_diode_end)*1e9
 print reset_diode_na
 

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan of the voltage-to-time cell went through a review of twelve findings and a second review of three cases.
+This table keeps each one with its fix and the testbench figure or run that shows it. Figures are read from
+``build/signoff/vtc/report.json`` of ``signoff run signoff/vtc.toml`` on the extracted netlist, at the five corners
+and on 30 mismatch samples at tt; the rows named are those of ``signoff/vtc.toml`` and its locked limits. Work that a
+later part of the project covers names its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 28 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - An NMOS-pair second stage with resistor loads to VDD cannot pull its output below an inverter's trip, so OUT
+       never rises and the inverter draws static current.
+     - First-stage loads to VSS near 0.3 V, a PMOS-pair second stage with a mirror load, and an NMOS common-source
+       stage with rail-to-rail output ahead of the inverters.
+     - supply testbench, rows ``last_stage_low``, ``last_stage_high`` and ``out_toggles`` at every corner and their
+       ``_samples`` rows over the mismatch samples. OUT in the delay testbench waits for
+       ``vtc:spec:delay_spread``.
+   * - 2
+     - serious
+     - An hv-NMOS cascode with its body on VSS needs a gate above a 3.0 V supply at VIN = B and 85 C, so the pair
+       loses VCE and the RAMP side saturates at the clamp.
+     - Folded cascode of hv-PMOS devices in wells of their own, body on source, gates bootstrapped from E.
+     - vce testbench, ``vce_window_min_v``, rows ``pair_vce_in_window`` (corners) and
+       ``pair_vce_in_window_samples``. The delay spread at ss_hot waits for ``vtc:spec:delay_spread`` and the
+       headroom arithmetic for ``boats:equations``.
+   * - 3
+     - serious
+     - With VIN = A, a reset edge while RAMP is high lets the off HBT's collector float and its VCE peak near 2 V.
+     - Folding current above the tail keeps every cascode on; the reset limiter holds the fall to 10 mV/ns; CB ties
+       the cascode gates to E, which took the peak at fs from 1.33 V to 1.15 V in the schematic runs.
+     - vce testbench run 1, reset edges at B and at A, rows ``hbt_vce`` (samples) and ``hbt_vce_corners``.
+   * - 4
+     - serious
+     - RAMP below E at power-up, with IBIAS missing or with VIN high, reverse-biases the RAMP side's base-emitter
+       junction past the smallest BVEBO of 1.0 V.
+     - QD, an npn13G2 diode from E to RAMP; reset level 0.90 V to 1.0 V; absolute VIN range in ``doc/vtc.rst``.
+     - vce testbench runs 1 (power-up at VIN = B) and 2 (IBIAS open), rows ``hbt_reverse_vbe`` (samples) and
+       ``hbt_reverse_vbe_corners``.
+   * - 5
+     - serious
+     - A 350 ns ramp phase from a 0.7 V reset level reaches B too late for inputs near B.
+     - RST high 550 ns and low 450 ns; reset level at least 0.9 V; slope at least 4.5 V/us.
+     - ``rst_to_out_ns`` of the delay testbench, pending as ``vtc:spec:rst_to_out``; the crossings as
+       ``vtc_benches:crossings``.
+   * - 6
+     - serious
+     - A MOS top clamp conducts 17 % of the ramp current at B at ff and 85 C and moves 0.27 V when cold.
+     - A 4 um by 4 um p+ in n-well junction to VCL near 1.9 V. The junction is small because its capacitance,
+       growing as RAMP nears VCL, bent the ramp by 0.15 % at 10 um by 10 um.
+     - ramp testbench, rows ``ramp_nonlinearity`` (samples) and ``ramp_nonlinearity_corners``; the ff, 85 C and
+       ss, -40 C crossings wait for ``vtc_benches:crossings``.
+   * - 7
+     - serious
+     - Without the ramp cascode a long source alone may still meet the 0.1 % row, so the named fault may pass.
+     - The equation layer predicts the figure first; the source is never shortened to catch the fault.
+     - ``vtc_faults:ramp_no_cascode`` and ``boats:equations``.
+   * - 8
+     - serious
+     - A 200-ramp transient-noise testbench at every corner and sample would take several CPU-hours.
+     - Jitter leaves the sign-off testbenches; CI time is measured at each landing.
+     - ``doc/ci_time.rst``; the jitter testbench waits for ``vtc_benches:jitter``.
+   * - 9
+     - serious
+     - With the pair's offset of several millivolts, ``.noise`` at VIN = RAMP reads a railed comparator.
+     - Per sample, VIN is searched to null the first stage, and its output noise is referred by its gain.
+     - the noise testbench, pending as ``vtc:spec:input_noise``.
+   * - 10
+     - minor
+     - The RAMP side's base current after the crossing lowers the slope inside the window if VIN sits mid-window.
+     - The ramp testbench holds VIN 0.15 V above B.
+     - ramp testbench, rows ``ramp_nonlinearity`` and ``ramp_nonlinearity_corners``.
+   * - 11
+     - minor
+     - A large bootstrap current collapses near B at ss_hot and moves the pair current.
+     - I_s is 1.0 uA, 5 % of the tail.
+     - vce testbench rows above; the delay spread at ss_hot waits for ``vtc:spec:delay_spread``.
+   * - 12
+     - minor
+     - With a large I_s and the tail cut to a tenth, E rises above both bases and the pair carries nothing, so the
+       fault gives a dead circuit instead of a noise figure.
+     - I_s at most 1 uA.
+     - ``vtc_faults:tail_tenth``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Case
+     - Outcome
+     - Covered by
+   * - 1
+     - Current of the E-to-RAMP diode during reset at 85 C with VIN = B moves the ramp's start with VIN.
+     - Held for the sign-off corners: the reset level rises to about 1.0 V at ss_hot, where the diode carries
+       well under 50 nA at the end of a reset. At ff and 85 C the reset level is 0.89 V and the diode carries about
+       0.4 uA in the schematic runs; that crossing stays open.
+     - vce testbench, ``reset_diode_na``, row ``reset_diode_current`` at every corner. The straight-line error of
+       RST-to-OUT over nine inputs waits for the delay testbench; the ff, 85 C crossing for
+       ``vtc_benches:crossings``.
+   * - 2
+     - With VIN at 0.9 V or 0 V and RAMP at the clamp, the VIN side's reverse VBE passes 1.0 V.
+     - Fixed with DV, a junction diode from E to VIN. An HBT diode there would itself see 1.02 V of reverse VBE
+       when VIN is high and the supply off, so a junction, which stands that voltage, took its place. The VIN driver
+       sinks up to 15 uA when VIN is below the window and RAMP high.
+     - vce testbench run 3: power-up with VIN at 0 V, then ramps at VIN = 0.9 V; rows ``hbt_reverse_vbe``,
+       ``hbt_reverse_vbe_corners`` and ``hbt_vce_corners``; ``vin_sink_ua``.
+   * - 3
+     - The shaper's baseline, polarity and gain are not fixed, so it can meet its own rows and miss the
+       converter's window.
+     - Not built yet. ``doc/csa.rst`` fixes the port table: electrons in, positive pulses, baseline 1.15 V, peak at
+       most 2.1 V at 16 fC.
+     - ``csa:shaper_drives_vtc``.

@@ -1,0 +1,106 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pya
+
+from boats.layout import vtc
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "boats" / "layout" / "vtc.py"
+SIZES = ROOT / "design" / "vtc.sizes.toml"
+PORTS = {"VDD", "VSS", "IBIAS", "VIN", "RST", "RAMP", "OUT"}
+
+
+def generate(tmp_path, sizes_text=None):
+    sizes = SIZES
+    if sizes_text is not None:
+        sizes = tmp_path / "sizes.toml"
+        sizes.write_text(sizes_text)
+    out = tmp_path / "vtc.gds"
+    env = dict(os.environ)
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["KLAYOUT_PATH"] = f"{env['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout"
+    run = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"sizes={sizes}", "-rd", f"output={out}"],
+                         env=env, capture_output=True, text=True, timeout=300)
+    return run, out
+
+
+def set_size(text, block, device, key, value):
+    pattern = re.compile(r"(\[%s\.%s\]\n(?:[^\[]*?\n)?)%s = [^\n]*" % (block, device, key))
+    text, count = pattern.subn(lambda m: f"{m.group(1)}{key} = {value}", text, count=1)
+    assert count == 1, f"{block}.{device}.{key} not in the sizes file"
+    return text
+
+
+# well spacing
+def test_wells_of_different_nets_closer_than_nw_b1_conflict():
+    wells = [("VDD", (0.0, 0.0, 10.0, 5.0)), ("C1", (11.0, 0.0, 15.0, 5.0))]
+    assert vtc.well_conflicts(wells) == [("VDD", "C1", 1.0)]
+
+
+def test_wells_of_one_net_or_far_apart_pass():
+    wells = [("VDD", (0.0, 0.0, 10.0, 5.0)), ("VDD", (10.5, 0.0, 15.0, 5.0)), ("C1", (11.0, 6.8, 15.0, 9.0))]
+    assert vtc.well_conflicts(wells) == []
+
+
+def test_wells_apart_only_diagonally_are_judged_on_the_wider_gap():
+    wells = [("X", (0.0, 0.0, 1.0, 1.0)), ("T2", (3.0, 1.5, 4.0, 2.5))]
+    assert vtc.well_conflicts(wells) == []
+    wells = [("X", (0.0, 0.0, 1.0, 1.0)), ("T2", (1.5, 1.5, 3.0, 2.5))]
+    assert vtc.well_conflicts(wells) == [("X", "T2", 0.5)]
+
+
+# drop spacing
+def test_drops_of_different_nets_closer_than_the_pitch_conflict():
+    pins = [("C1", 3.0, 0.0), ("VDD", 1.0, 0.0), ("PBF", 1.5, 0.0)]
+    assert vtc.drop_conflicts(pins) == [("VDD", "PBF", 0.5, 1.0)]
+
+
+def test_drops_of_one_net_may_touch():
+    assert vtc.drop_conflicts([("E", 1.0), ("E", 1.2), ("RAMP", 1.8)]) == []
+
+
+# the generator
+def test_generator_draws_both_blocks_and_labels_every_port(tmp_path):
+    run, out = generate(tmp_path)
+    assert run.returncode == 0, run.stderr
+    layout = pya.Layout()
+    layout.read(str(out))
+    top = layout.top_cells()
+    assert [c.name for c in top] == ["vtc"]
+    children = {layout.cell(i.cell_index).name for i in top[0].each_inst()}
+    assert children == {"vtc_ramp", "vtc_comparator"}
+    labels = set()
+    for layer in layout.layer_indexes():
+        info = layout.get_info(layer)
+        if info.datatype == 25:
+            labels |= {s.text_string for s in top[0].shapes(layer).each() if s.is_text()}
+    assert labels == PORTS
+    box = top[0].dbbox()
+    assert box.width() * box.height() < 30000
+
+
+def test_generator_draws_the_sizes_file(tmp_path):
+    text = set_size(SIZES.read_text(), "vtc_ramp", "CR", "w", 31.5)
+    text = set_size(text, "vtc_ramp", "CR", "l", 29.0)
+    run, out = generate(tmp_path, text)
+    assert run.returncode == 0, run.stderr
+    layout = pya.Layout()
+    layout.read(str(out))
+    mim = layout.layer(36, 0)
+    sides = []
+    it = layout.top_cells()[0].begin_shapes_rec(mim)
+    while not it.at_end():
+        b = it.shape().dbbox().transformed(it.dtrans())
+        sides.append((round(b.width(), 3), round(b.height(), 3)))
+        it.next()
+    assert (31.5, 29.0) in sides or (29.0, 31.5) in sides
+
+
+def test_generator_refuses_a_source_array_it_cannot_draw(tmp_path):
+    run, out = generate(tmp_path, set_size(SIZES.read_text(), "vtc_ramp", "MPS", "m", 3))
+    assert run.returncode != 0
+    assert not out.exists()
+    assert "source array" in run.stdout + run.stderr
