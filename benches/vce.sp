@@ -39,8 +39,9 @@ let window = (ramp ge 1.1) * (ramp le 2.1) * (v(rst) lt 1) * (time ge 2.6u)
 let vce_window_min_v = vecmin(smaller(vce_q1, vce_q2)*window + 9*(1 - window))
 print vce_window_min_v
 
-* E-to-RAMP diode current at the end of a reset with VIN = B, either sign
-meas tran reset_diode_end find i(vreplica) at=4.549u
+* E-to-RAMP diode current over the last 100 ns of a reset with VIN = B, either sign; the mean drops the
+* integration's step-to-step ringing of the junction's charging current
+meas tran reset_diode_end avg i(vreplica) from=4.45u to=4.549u
 let reset_diode_na = abs(reset_diode_end)*1e9
 print reset_diode_na
 

@@ -20,9 +20,9 @@ SCALE = {"t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "m": "1e-3", "u": "1
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*(meg|[tgkmunpfa])?m?",
                     re.IGNORECASE)
 
-# record tags of the file format and the numbers each carries before its attributes
+# xschem record tags
 ONE_BLOCK = set("vGKVSEF")
-NUMBER_COUNT = {"L": 5, "B": 5, "A": 6, "N": 4}
+NUMBER_COUNT = {"L": 5, "B": 5, "A": 6, "N": 4}     # numbers before the block
 ATTRIBUTE_KEY = re.compile(r"([A-Za-z_][\w.]*)=")
 
 
@@ -53,7 +53,7 @@ class Entry:
 
 
 def number(text: str) -> Decimal:
-    """A SPICE number with an optional scale and unit: 4u, 4e-6 and 4.0 um are all 4e-6."""
+    """The scale is read as SPICE reads it, so 4m is 4e-3, not 4 metres; m is the only unit taken, as in 4.0 um."""
     found = NUMBER.fullmatch(text.strip())
     if not found:
         raise ValueError(f"not a number: {text!r}")
@@ -66,12 +66,12 @@ class _Scanner:
     def __init__(self, text: str, path: str):
         self.text = text
         self.path = path
-        self.pos = 0
+        self.position = 0
         self.start = 0
-        self.newlines = [i for i, c in enumerate(text) if c == "\n"]
+        self.newlines = [index for index, char in enumerate(text) if char == "\n"]
 
-    def line(self, pos: int) -> int:
-        return bisect_left(self.newlines, pos) + 1
+    def line(self, position: int) -> int:
+        return bisect_left(self.newlines, position) + 1
 
     def fail(self, message: str):
         record = self.text[self.start:].split("\n", 1)[0]
@@ -80,36 +80,37 @@ class _Scanner:
 
     def skip(self, newlines: bool):
         blanks = " \t\r\n" if newlines else " \t\r"
-        while self.pos < len(self.text) and self.text[self.pos] in blanks:
-            self.pos += 1
+        while self.position < len(self.text) and self.text[self.position] in blanks:
+            self.position += 1
 
     def block(self) -> str:
         self.skip(newlines=False)
-        if not self.text.startswith("{", self.pos):
+        if not self.text.startswith("{", self.position):
             self.fail("expected '{'")
-        self.pos += 1
-        out = []
-        while self.pos < len(self.text):
-            c = self.text[self.pos]
-            # xschem escapes braces and backslashes inside a block with a backslash
-            if c == "\\" and self.pos + 1 < len(self.text):
-                out.append(self.text[self.pos + 1])
-                self.pos += 2
+        self.position += 1
+        chars = []
+        while self.position < len(self.text):
+            char = self.text[self.position]
+
+            # Take the character after a backslash as is: xschem escapes braces and backslashes in a block.
+            if char == "\\" and self.position + 1 < len(self.text):
+                chars.append(self.text[self.position + 1])
+                self.position += 2
                 continue
-            self.pos += 1
-            if c == "}":
-                return "".join(out)
-            out.append(c)
+            self.position += 1
+            if char == "}":
+                return "".join(chars)
+            chars.append(char)
         self.fail("'{' never closed")
 
     def word(self) -> str:
         self.skip(newlines=False)
-        start = self.pos
-        while self.pos < len(self.text) and self.text[self.pos] not in " \t\r\n{}":
-            self.pos += 1
-        if start == self.pos:
+        start = self.position
+        while self.position < len(self.text) and self.text[self.position] not in " \t\r\n{}":
+            self.position += 1
+        if start == self.position:
             self.fail("a field is missing")
-        return self.text[start:self.pos]
+        return self.text[start:self.position]
 
     def numbers(self, count: int) -> list[float]:
         values = []
@@ -123,101 +124,103 @@ class _Scanner:
 
     def end_of_record(self):
         self.skip(newlines=False)
-        if self.pos < len(self.text) and self.text[self.pos] != "\n":
-            self.fail(f"unexpected text after the record: {self.text[self.pos:].splitlines()[0]!r}")
+        if self.position < len(self.text) and self.text[self.position] != "\n":
+            self.fail(f"unexpected text after the record: {self.text[self.position:].splitlines()[0]!r}")
 
 
 def _attributes(block: str, where: str) -> tuple[dict[str, str], list[str]]:
     attributes, stray = {}, []
-    pos = 0
+    position = 0
     while True:
-        while pos < len(block) and block[pos].isspace():
-            pos += 1
-        if pos == len(block):
+        while position < len(block) and block[position].isspace():
+            position += 1
+        if position == len(block):
             return attributes, stray
-        found = ATTRIBUTE_KEY.match(block, pos)
+        found = ATTRIBUTE_KEY.match(block, position)
         if not found:
-            # xschem skips a word without '=', as in the kit's own simulator blocks
-            stray.append(block[pos:].split()[0])
-            pos += len(stray[-1])
+            # Skip a word without '=' as xschem does: the kit's own simulator blocks have such words.
+            stray.append(block[position:].split()[0])
+            position += len(stray[-1])
             continue
         key = found.group(1)
-        pos = found.end()
-        if block.startswith('"', pos):
-            # quoted value; a backslash escapes the next character
-            pos += 1
+        position = found.end()
+        if block.startswith('"', position):
+            # quoted value
+            position += 1
             value = []
-            while pos < len(block) and block[pos] != '"':
-                if block[pos] == "\\" and pos + 1 < len(block):
-                    pos += 1
-                value.append(block[pos])
-                pos += 1
-            if pos == len(block):
+            while position < len(block) and block[position] != '"':
+                if block[position] == "\\" and position + 1 < len(block):
+                    position += 1
+                value.append(block[position])
+                position += 1
+            if position == len(block):
                 raise SchematicError(f"{where}: quote of {key} never closed")
-            pos += 1
+            position += 1
             attributes[key] = "".join(value)
         else:
-            end = pos
+            # bare value
+            end = position
             while end < len(block) and not block[end].isspace():
                 end += 1
-            attributes[key] = block[pos:end]
-            pos = end
+            attributes[key] = block[position:end]
+            position = end
 
 
-def _records(scan: _Scanner, instances: list[Instance], closing: str | None):
+def _records(scanner: _Scanner, instances: list[Instance], closing: str | None):
     while True:
-        scan.skip(newlines=True)
-        if scan.pos == len(scan.text):
+        scanner.skip(newlines=True)
+        if scanner.position == len(scanner.text):
             if closing:
-                scan.fail(f"embedded symbol never closed with '{closing}'")
+                scanner.fail(f"embedded symbol never closed with '{closing}'")
             return
-        tag = scan.text[scan.pos]
-        scan.start = scan.pos
-        scan.pos += 1
+        tag = scanner.text[scanner.position]
+        scanner.start = scanner.position
+        scanner.position += 1
         if tag == closing:
-            scan.end_of_record()
+            scanner.end_of_record()
             return
         if tag in ONE_BLOCK:
-            scan.block()
+            scanner.block()
         elif tag in NUMBER_COUNT:
-            scan.numbers(NUMBER_COUNT[tag])
-            scan.block()
+            scanner.numbers(NUMBER_COUNT[tag])
+            scanner.block()
         elif tag == "P":
-            count = scan.numbers(2)[1]
+            count = scanner.numbers(2)[1]
             if count != int(count) or count < 1:
-                scan.fail(f"bad point count {count}")
-            scan.numbers(2 * int(count))
-            scan.block()
+                scanner.fail(f"bad point count {count}")
+            scanner.numbers(2 * int(count))
+            scanner.block()
         elif tag == "T":
-            scan.block()
-            scan.numbers(6)
-            scan.block()
+            scanner.block()
+            scanner.numbers(6)
+            scanner.block()
         elif tag == "C":
-            symbol = scan.block()
-            x, y, rotation, flip = scan.numbers(4)
+            symbol = scanner.block()
+            x, y, rotation, flip = scanner.numbers(4)
             if rotation not in (0, 1, 2, 3) or flip not in (0, 1):
-                scan.fail(f"bad rotation or flip: {rotation:g} {flip:g}")
-            line = scan.line(scan.start)
-            attributes, stray = _attributes(scan.block(), f"{scan.path}:{line}")
-            instance = Instance(symbol, attributes, scan.path, line)
+                scanner.fail(f"bad rotation or flip: {rotation:g} {flip:g}")
+            line = scanner.line(scanner.start)
+            attributes, stray = _attributes(scanner.block(), f"{scanner.path}:{line}")
+            instance = Instance(symbol, attributes, scanner.path, line)
             if stray and instance.is_kit_device:
-                scan.fail(f"attribute without '=': {stray[0]!r}")
+                scanner.fail(f"attribute without '=': {stray[0]!r}")
             instances.append(instance)
         elif tag == "[":
-            scan.end_of_record()
-            _records(scan, [], "]")
+            scanner.end_of_record()
+            _records(scanner, [], "]")
             continue
         else:
-            scan.fail("unknown record")
-        scan.end_of_record()
+            scanner.fail("unknown record")
+        scanner.end_of_record()
 
 
 def read_schematic(path: str | Path) -> list[Instance]:
-    """Every instance of an xschem .sch file, in file order."""
+    """Every instance of an xschem .sch file, in file order; instances inside embedded symbols are left out."""
     try:
         text = Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as e:
-        raise SchematicError(f"{path}: cannot read: {getattr(e, 'strerror', None) or e}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SchematicError(f"{path}: cannot read: {getattr(error, 'strerror', None) or error}") from None
+
     instances: list[Instance] = []
     _records(_Scanner(text, str(path)), instances, None)
     return instances
@@ -226,12 +229,12 @@ def read_schematic(path: str | Path) -> list[Instance]:
 def read_sizes(path: str | Path) -> dict[str, dict[str, Entry]]:
     """Sizes by cell and device; w and l are read in um and returned in m."""
     try:
-        with open(path, "rb") as f:
-            table = tomllib.load(f, parse_float=Decimal)
-    except OSError as e:
-        raise SchematicError(f"{path}: cannot read: {e.strerror or e}") from None
-    except tomllib.TOMLDecodeError as e:
-        raise SchematicError(f"{path}: {e}") from None
+        with open(path, "rb") as file:
+            table = tomllib.load(file, parse_float=Decimal)
+    except OSError as error:
+        raise SchematicError(f"{path}: cannot read: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SchematicError(f"{path}: {error}") from None
 
     # cells, then devices
     cells: dict[str, dict[str, Entry]] = {}
@@ -246,7 +249,7 @@ def read_sizes(path: str | Path) -> dict[str, dict[str, Entry]]:
             model = fields.get("model")
             if not isinstance(model, str) or not model:
                 raise SchematicError(f"{path}: {key} has no model")
-            # sizes in m, counts as they are
+            # sizes in m, counts unchanged
             sizes = {}
             for size, value in fields.items():
                 if size in ("model", "note"):
@@ -284,7 +287,7 @@ def _compare(key: str, device: Instance, entry: Entry) -> list[str]:
         found.append(f"{where}: spice_ignore={ignore} leaves it out of the netlist")
 
     # sizes on either side
-    sizes = set(entry.sizes) | {s for s in SIZE_KEYS if ATTRIBUTE_NAME.get(s, s) in device.attributes}
+    sizes = set(entry.sizes) | {size for size in SIZE_KEYS if ATTRIBUTE_NAME.get(size, size) in device.attributes}
     for size in sorted(sizes):
         attribute = ATTRIBUTE_NAME.get(size, size)
         text = device.attributes.get(attribute)
@@ -307,7 +310,7 @@ def _compare(key: str, device: Instance, entry: Entry) -> list[str]:
 
 def differences(schematics: dict[str, list[Instance]],
                 sizes: dict[str, dict[str, Entry]]) -> list[str]:
-    """Compare kit devices by cell (the schematic's file name) against the sizes file."""
+    """schematics is keyed by cell, which is the schematic's file name without .sch."""
     found = []
 
     # kit devices by cell and name
@@ -325,7 +328,7 @@ def differences(schematics: dict[str, list[Instance]],
                                      f"on line {first.line}")
             devices[cell][device.name] = device
 
-    # entries without instances, instances without entries, then each pair
+    # entries against instances
     for cell in sorted(set(devices) | set(sizes)):
         drawn, listed = devices.get(cell, {}), sizes.get(cell, {})
         for name in listed:
@@ -352,14 +355,14 @@ def check(schematic_paths: list[str | Path], sizes_path: str | Path) -> list[str
 
 
 if __name__ == "__main__":
-    # exit 1 on a difference, 2 when the check cannot run
+    # Exit 1 on a difference and 2 when the check cannot run.
     if len(sys.argv) < 3:
         print("usage: python3 -m boats.schematic design/vtc.sizes.toml xschem/*.sch", file=sys.stderr)
         sys.exit(2)
     try:
         report = check(sys.argv[2:], sys.argv[1])
-    except SchematicError as e:
-        print(f"error: {e}", file=sys.stderr)
+    except SchematicError as error:
+        print(f"error: {error}", file=sys.stderr)
         sys.exit(2)
     print("\n".join(report) or f"{len(sys.argv) - 2} schematics agree with {sys.argv[1]}")
     sys.exit(1 if report else 0)

@@ -54,11 +54,12 @@ its source on the reset level VR. MNI therefore sinks at most 30 uA, and RAMP fa
 reset. Once RAMP reaches VR, MNI leaves saturation and the ramp current flows through it into MNV, a diode
 (3.8/1 um) carrying 15 uA, whose VGS sets the reset level to 0.90 V to 1.0 V over the corners.
 
-The top clamp DCL is a p+ in n-well junction of 4 um by 4 um from RAMP to VCL. VCL is VGS(MNB) + VSG(MPF), about
+The top clamp DCL is a p+ in n-well junction of 3 um by 3 um from RAMP to VCL. VCL is VGS(MNB) + VSG(MPF), about
 0.82 V + 1.14 V = 1.96 V, held by the follower MPF against MPU's pull-up. The clamp stops the ramp near
-VCL + 0.89 V = 2.85 V. At B the junction is forward biased by at most 2.1 V - 1.80 V = 0.30 V, at ff and 85 C,
-where it passes about 100 pA, 1e-5 of the ramp current. The junction is small because its capacitance, 14 fF,
-grows by a third as RAMP climbs towards VCL, and that change bends the ramp.
+VCL + 0.92 V = 2.9 V, the junction's drop at 10 uA including its series resistance. At B the junction is forward
+biased by at most 2.1 V - 1.80 V = 0.30 V, at ff and 85 C, where it passes about 100 pA, 1e-5 of the ramp
+current. The junction is small because its capacitance, 8 fF, grows by a third as RAMP climbs towards VCL, and
+that change bends the ramp.
 
 Comparator
 ----------
@@ -68,10 +69,11 @@ VIN - 0.66 V at 85 C. Each collector is fed by 25 uA, more than the whole tail, 
 At balance each cascode carries 15 uA into a 20 kohm load, an output level of 0.30 V.
 
 The cascode gates follow E. MPS feeds 2.5 uA into X, MNG takes 1.5 uA through the replica MPR, and the remaining
-I_s = 1.0 uA flows through RS (rhigh, 11 stripes of 20 um, about 730 kohm) into E, so X = E + 0.73 V. The replica
+I_s = 1.0 uA flows through RS (rhigh, 12 stripes of 20 um, about 800 kohm) into E, so X = E + 0.8 V. The replica
 (1/1 um at 1.5 uA) has the cascodes' current density at balance (10/1 um at 15 uA), so the collectors also sit at
-X and VCE = I_s R_s = 0.73 V at balance. A fully switched side carries 5 uA in its cascode, whose VSG is then about
-0.1 V lower, so its VCE is about 0.6 V. The cascodes are wide so that with E near 0 V at power-up their VSG at
+X and VCE = I_s R_s = 0.8 V at balance. A fully switched side carries 5 uA in its cascode, whose VSG is then about
+0.1 V lower, so its VCE is about 0.7 V. RS falls as it warms, which is why 0.8 V and not 0.6 V: the switched
+side keeps 0.4 V at ff and 85 C. The cascodes are wide so that with E near 0 V at power-up their VSG at
 25 uA holds the collectors near 1.3 V, not higher. CB (0.5 pF) ties VG to E, so the gates follow a reset edge at
 once and a collector's step does not kick them.
 

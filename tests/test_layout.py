@@ -18,18 +18,18 @@ def generate(tmp_path, sizes_text=None):
     if sizes_text is not None:
         sizes = tmp_path / "sizes.toml"
         sizes.write_text(sizes_text)
-    out = tmp_path / "vtc.gds"
+    gds = tmp_path / "vtc.gds"
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", "/opt/pdk")
     env["KLAYOUT_PATH"] = f"{env['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout"
-    run = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"sizes={sizes}", "-rd", f"output={out}"],
+    run = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"sizes={sizes}", "-rd", f"output={gds}"],
                          env=env, capture_output=True, text=True, timeout=300)
-    return run, out
+    return run, gds
 
 
 def set_size(text, block, device, key, value):
     pattern = re.compile(r"(\[%s\.%s\]\n(?:[^\[]*?\n)?)%s = [^\n]*" % (block, device, key))
-    text, count = pattern.subn(lambda m: f"{m.group(1)}{key} = {value}", text, count=1)
+    text, count = pattern.subn(lambda match: f"{match.group(1)}{key} = {value}", text, count=1)
     assert count == 1, f"{block}.{device}.{key} not in the sizes file"
     return text
 
@@ -64,20 +64,22 @@ def test_drops_of_one_net_may_touch():
 
 # the generator
 def test_generator_draws_both_blocks_and_labels_every_port(tmp_path):
-    run, out = generate(tmp_path)
+    run, gds = generate(tmp_path)
     assert run.returncode == 0, run.stderr
     layout = pya.Layout()
-    layout.read(str(out))
+    layout.read(str(gds))
     top = layout.top_cells()
-    assert [c.name for c in top] == ["vtc"]
-    children = {layout.cell(i.cell_index).name for i in top[0].each_inst()}
+    assert [cell.name for cell in top] == ["vtc"]
+    children = {layout.cell(instance.cell_index).name for instance in top[0].each_inst()}
     assert children == {"vtc_ramp", "vtc_comparator"}
+
     labels = set()
     for layer in layout.layer_indexes():
         info = layout.get_info(layer)
         if info.datatype == 25:
-            labels |= {s.text_string for s in top[0].shapes(layer).each() if s.is_text()}
+            labels |= {shape.text_string for shape in top[0].shapes(layer).each() if shape.is_text()}
     assert labels == PORTS
+
     box = top[0].dbbox()
     assert box.width() * box.height() < 30000
 
@@ -85,22 +87,23 @@ def test_generator_draws_both_blocks_and_labels_every_port(tmp_path):
 def test_generator_draws_the_sizes_file(tmp_path):
     text = set_size(SIZES.read_text(), "vtc_ramp", "CR", "w", 31.5)
     text = set_size(text, "vtc_ramp", "CR", "l", 29.0)
-    run, out = generate(tmp_path, text)
+    run, gds = generate(tmp_path, text)
     assert run.returncode == 0, run.stderr
     layout = pya.Layout()
-    layout.read(str(out))
-    mim = layout.layer(36, 0)
+    layout.read(str(gds))
+
+    mim_layer = layout.layer(36, 0)
     sides = []
-    it = layout.top_cells()[0].begin_shapes_rec(mim)
-    while not it.at_end():
-        b = it.shape().dbbox().transformed(it.dtrans())
-        sides.append((round(b.width(), 3), round(b.height(), 3)))
-        it.next()
+    shape_iterator = layout.top_cells()[0].begin_shapes_rec(mim_layer)
+    while not shape_iterator.at_end():
+        bounds = shape_iterator.shape().dbbox().transformed(shape_iterator.dtrans())
+        sides.append((round(bounds.width(), 3), round(bounds.height(), 3)))
+        shape_iterator.next()
     assert (31.5, 29.0) in sides or (29.0, 31.5) in sides
 
 
 def test_generator_refuses_a_source_array_it_cannot_draw(tmp_path):
-    run, out = generate(tmp_path, set_size(SIZES.read_text(), "vtc_ramp", "MPS", "m", 3))
+    run, gds = generate(tmp_path, set_size(SIZES.read_text(), "vtc_ramp", "MPS", "m", 3))
     assert run.returncode != 0
-    assert not out.exists()
+    assert not gds.exists()
     assert "source array" in run.stdout + run.stderr

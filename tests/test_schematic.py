@@ -86,14 +86,15 @@ def test_committed_schematics_agree_with_the_sizes_file():
 def test_every_sized_device_is_drawn_once():
     sizes = schematic.read_sizes(SIZES)
     for cell, entries in sizes.items():
-        names = [i.name for i in schematic.read_schematic(XSCHEM / f"{cell}.sch") if i.is_kit_device]
+        instances = schematic.read_schematic(XSCHEM / f"{cell}.sch")
+        names = [instance.name for instance in instances if instance.is_kit_device]
         assert sorted(names) == sorted(entries)
 
 
 def test_top_cell_has_no_kit_devices_and_both_blocks():
     instances = schematic.read_schematic(XSCHEM / "vtc.sch")
-    assert not [i for i in instances if i.is_kit_device]
-    assert {i.name: i.symbol for i in instances if i.name.startswith("x")} == {
+    assert not [instance for instance in instances if instance.is_kit_device]
+    assert {instance.name: instance.symbol for instance in instances if instance.name.startswith("x")} == {
         "xramp": "vtc_ramp.sym", "xcomp": "vtc_comparator.sym"}
 
 
@@ -255,7 +256,7 @@ def test_garbled_line_fails_naming_file_and_line(design, line, message):
 
 
 def test_size_that_is_not_a_number_fails(design):
-    # xschem writes a brace inside an attribute block escaped
+    # Escape the braces, as xschem writes them inside an attribute block.
     set_attribute(design / "vtc_ramp.sch", "MNB", "w", "\\{W\\}")
     with pytest.raises(SchematicError, match=r"vtc_ramp\.sch:\d+: vtc_ramp\.MNB w='\{W\}'"):
         check(design)

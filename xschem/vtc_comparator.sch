@@ -340,7 +340,7 @@ l=20e-6
 model=rhigh
 body=VSS
 spiceprefix=X
-b=10
+b=11
 m=1
 }
 C {lab_pin.sym} 2120 -150 0 0 {name=p24 sig_type=std_logic lab=E}

@@ -359,8 +359,8 @@ spiceprefix=X
 C {lab_pin.sym} 2860 -200 0 0 {name=p32 sig_type=std_logic lab=IBIAS}
 C {sg13g2_pr/dpantenna.sym} 3120 -200 0 0 {name=DCL
 model=dpantenna
-l=4u
-w=4u
+l=3u
+w=3u
 spiceprefix=X
 }
 C {lab_pin.sym} 3120 -270 0 1 {name=p33 sig_type=std_logic lab=VCL}

@@ -13,8 +13,8 @@ TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25), M5: (67, 25)}
 # cuts, pads and wires
 CUT = {V1: 0.19, V2: 0.19, V3: 0.19, V4: 0.19, TV1: 0.42}
 VIA_METALS = {V1: (M1, M2), V2: (M2, M3), V3: (M3, M4), V4: (M4, M5)}
-PAD_M1 = 0.31           # M1.d: 0.31 square is the smallest pad over 0.09 um2
-PAD = 0.39              # Mn.d: 0.39 square is the smallest pad over 0.144 um2
+PAD_M1 = 0.31           # smallest square over M1.d 0.09 um2
+PAD = 0.39              # smallest square over Mn.d 0.144 um2
 WIRE = 0.30
 GRID = 0.005
 
@@ -26,61 +26,61 @@ RAIL_HEIGHT = 3.0       # Metal3 supply rails of the top cell
 FRAME = 1.0             # free margin around each block's content
 GAP = 6.0               # between the ramp and the comparator
 DROP_SPACE = 0.60       # between Metal2 drops of different nets
-WELL_SPACE = 1.8        # NW.b1, kept by hand (the deck joins wells through MOS channels)
+# Keep NW.b1 by hand, since the kit deck joins wells through MOS channels.
+WELL_SPACE = 1.8
 
-ly = pya.Layout()
-ly.technology_name = "sg13g2"
-ly.dbu = 0.001
-LAYER_INDEX = {}
-
-
-def snap(v):
-    return round(round(v / GRID) * GRID, 4)
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+LAYER_INDEXES = {}
 
 
-def um(v):
-    return f"{round(v, 4):g}u"
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
 
 
-def li(layer):
-    if layer not in LAYER_INDEX:
-        LAYER_INDEX[layer] = ly.layer(*layer)
-    return LAYER_INDEX[layer]
+def microns(value):
+    return f"{round(value, 4):g}u"
 
 
-# hand checks for what the kit deck cannot see or the floorplan may crowd
+def layer_index(layer):
+    if layer not in LAYER_INDEXES:
+        LAYER_INDEXES[layer] = layout.layer(*layer)
+    return LAYER_INDEXES[layer]
+
+
+# hand spacing checks
 def well_conflicts(wells, space=WELL_SPACE):
-    """Pairs of n-wells of different nets closer than space.  wells: (net, (x1, y1, x2, y2)) each."""
-    out = []
-    for i, (na, a) in enumerate(wells):
-        for nb, b in wells[i + 1:]:
-            if na == nb:
+    conflicts = []
+    for index, (net, first) in enumerate(wells):
+        for other_net, second in wells[index + 1:]:
+            if net == other_net:
                 continue
-            gap = max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
+            gap = max(second[0] - first[2], first[0] - second[2], second[1] - first[3], first[1] - second[3])
             if gap < space - 1e-6:
-                out.append((na, nb, round(max(gap, 0.0), 3)))
-    return out
+                conflicts.append((net, other_net, round(max(gap, 0.0), 3)))
+    return conflicts
 
 
 def drop_conflicts(pins, space=DROP_SPACE):
-    """Pairs of Metal2 drops of different nets closer than space.  pins: (net, x, ...) each."""
-    pins = sorted(pins, key=lambda p: p[1])
-    out = []
-    for i, a in enumerate(pins):
-        for b in pins[i + 1:]:
-            if b[1] - a[1] >= space - 1e-6:
+    pins = sorted(pins, key=lambda pin: pin[1])
+    conflicts = []
+    for index, first in enumerate(pins):
+        for second in pins[index + 1:]:
+            if second[1] - first[1] >= space - 1e-6:
                 break
-            if a[0] != b[0]:
-                out.append((a[0], b[0], round(b[1] - a[1], 3), a[1]))
-    return out
+            if first[0] != second[0]:
+                conflicts.append((first[0], second[0], round(second[1] - first[1], 3), first[1]))
+    return conflicts
 
 
 # drawing primitives
 def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(li(layer)).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+    cell.shapes(layer_index(layer)).insert(
+        pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
 
-def sq(cell, layer, x, y, size):
+def square(cell, layer, x, y, size):
     x, y = snap(x), snap(y)
     box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
@@ -90,87 +90,85 @@ def wire(cell, layer, x1, y1, x2, y2, width=WIRE):
         wire(cell, layer, x1, y1, x2, y1, width)
         wire(cell, layer, x2, y1, x2, y2, width)
         return
-    h = width / 2
-    box(cell, layer, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
+    half = width / 2
+    box(cell, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
 def via(cell, cut, x, y):
     below, above = VIA_METALS[cut]
-    sq(cell, cut, x, y, CUT[cut])
-    sq(cell, below, x, y, PAD_M1 if below == M1 else PAD)
-    sq(cell, above, x, y, PAD)
+    square(cell, cut, x, y, CUT[cut])
+    square(cell, below, x, y, PAD_M1 if below == M1 else PAD)
+    square(cell, above, x, y, PAD)
 
 
 def via_row(cell, cuts, x1, x2, y, count):
-    """count cuts of each via in cuts, evenly from x1 to x2 at y, with one metal bar per layer over them."""
-    xs = [snap(x1 + (x2 - x1) * k / max(count - 1, 1)) for k in range(count)]
+    positions = [snap(x1 + (x2 - x1) * index / max(count - 1, 1)) for index in range(count)]
     for cut in cuts:
         below, above = VIA_METALS[cut]
-        for x in xs:
-            sq(cell, cut, x, y, CUT[cut])
+        for x in positions:
+            square(cell, cut, x, y, CUT[cut])
         for metal in (below, above):
-            box(cell, metal, xs[0] - 0.2, y - 0.195, xs[-1] + 0.2, y + 0.195)
+            box(cell, metal, positions[0] - 0.2, y - 0.195, positions[-1] + 0.2, y + 0.195)
 
 
+# The 0.5 pitch keeps V*.b1, which asks 0.29 between cuts in arrays over 3 x 3.
 def via_array(cell, cut, x1, y1, x2, y2, pitch=0.5):
-    """An array of cuts inside a box, at a pitch that keeps V*.b1 (0.29 in arrays over 3 x 3)."""
-    nx = max(int((x2 - x1 - 0.4) / pitch) + 1, 1)
-    ny = max(int((y2 - y1 - 0.4) / pitch) + 1, 1)
-    x0 = (x1 + x2) / 2 - (nx - 1) * pitch / 2
-    y0 = (y1 + y2) / 2 - (ny - 1) * pitch / 2
-    for i in range(nx):
-        for j in range(ny):
-            sq(cell, cut, x0 + i * pitch, y0 + j * pitch, CUT[cut])
+    columns = max(int((x2 - x1 - 0.4) / pitch) + 1, 1)
+    rows = max(int((y2 - y1 - 0.4) / pitch) + 1, 1)
+    x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+    y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+    for column in range(columns):
+        for row in range(rows):
+            square(cell, cut, x0 + column * pitch, y0 + row * pitch, CUT[cut])
 
 
 def label(cell, layer, x, y, text, size=0.2):
-    """A port label: pin box on datatype 2 inside the metal, text on datatype 25."""
-    sq(cell, PIN[layer], x, y, size)
-    cell.shapes(li(TEXT[layer])).insert(pya.DText(text, snap(x), snap(y)))
+    square(cell, PIN[layer], x, y, size)
+    cell.shapes(layer_index(TEXT[layer])).insert(pya.DText(text, snap(x), snap(y)))
 
 
 def pcell(name, **params):
-    """A cell of the kit's SG13_dev library, with parameters as the library declares them (strings but Nx)."""
-    c = ly.create_cell(name, "SG13_dev", params)
-    if c is None:
+    """SG13_dev declares every parameter as a string, except Nx."""
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
         raise RuntimeError(f"no PCell {name} in SG13_dev; KLAYOUT_PATH must point at the kit's klayout folder")
-    return c
+    return cell
 
 
-def place(parent, child, x, y, rot=0):
-    t = pya.DTrans(rot, False, snap(x), snap(y))
-    parent.insert(pya.DCellInstArray(child.cell_index(), t))
-    return t
+def place(parent, child, x, y, rotation=0):
+    transform = pya.DTrans(rotation, False, snap(x), snap(y))
+    parent.insert(pya.DCellInstArray(child.cell_index(), transform))
+    return transform
 
 
-def shapes_of(child, layer, t):
-    """Boxes of a placed child's shapes on one layer, in the parent's coordinates, sorted by x then y."""
-    out = []
-    it = child.begin_shapes_rec(li(layer))
-    while not it.at_end():
-        s = it.shape()
-        if not s.is_text():
-            out.append(s.dbbox().transformed(it.dtrans()).transformed(t))
-        it.next()
-    return sorted(out, key=lambda b: (round(b.left, 3), round(b.bottom, 3)))
+def shapes_of(child, layer, transform):
+    """Boxes in the parent's coordinates, sorted by x, then y: callers pair them with nets in that order."""
+    boxes = []
+    shape_iterator = child.begin_shapes_rec(layer_index(layer))
+    while not shape_iterator.at_end():
+        shape = shape_iterator.shape()
+        if not shape.is_text():
+            boxes.append(shape.dbbox().transformed(shape_iterator.dtrans()).transformed(transform))
+        shape_iterator.next()
+    return sorted(boxes, key=lambda bounds: (round(bounds.left, 3), round(bounds.bottom, 3)))
 
 
 def bbox_on(cell, layers):
-    b = pya.DBox()
+    bounds = pya.DBox()
     for layer in layers:
-        it = cell.begin_shapes_rec(li(layer))
-        while not it.at_end():
-            if not it.shape().is_text():
-                b += it.shape().dbbox().transformed(it.dtrans())
-            it.next()
-    return b
+        shape_iterator = cell.begin_shapes_rec(layer_index(layer))
+        while not shape_iterator.at_end():
+            if not shape_iterator.shape().is_text():
+                bounds += shape_iterator.shape().dbbox().transformed(shape_iterator.dtrans())
+            shape_iterator.next()
+    return bounds
 
 
-# items: a device or a group of devices drawn at its own origin, with pins where a Metal2 drop starts
+# items at their own origin
 class Item:
     def __init__(self, name):
-        self.cell = ly.create_cell(name)
-        self.pins = []          # (net, x, y, layer): layer M1 needs a Via1, M2 starts the drop as is
+        self.cell = layout.create_cell(name)
+        self.pins = []          # (net, x, y, layer): M1 needs a Via1, M2 starts the drop as is
         self.wells = []         # (net, DBox)
         self.margin = 0.0       # room kept free left of the item
         self.keepout = False    # no riser may cross it
@@ -182,236 +180,245 @@ class Item:
         return self.cell.dbbox()
 
 
-def mos(item, x, kind, dev, strips, gate, units=None):
-    """An HV MOS with its left Activ edge at x and its Activ bottom at 0.  strips is a list of nets, left to
-    right, or (source, drain) for alternating fingers.  The fingers are joined by a poly bar above the Activ
-    with one contact each; the gate pin sits on the first finger, or left of the Activ for short channels,
-    where a pin on the finger would crowd the strips' drops."""
-    fingers = dev["ng"] * (dev["m"] if units is None else units)
-    finger_w = dev["w"] / dev["ng"]
-    pc = pcell("nmosHV" if kind == "n" else "pmosHV", w=um(finger_w * fingers), l=um(dev["l"]), ng=str(fingers))
-    t = place(item.cell, pc, x, 0)
-    act = pya.DBox()
-    for b in shapes_of(pc, ACTIV, t):
-        act += b
-    polys = shapes_of(pc, GATPOLY, t)
-    metal = shapes_of(pc, M1, t)
+def mos(item, x, kind, device, strips, gate, units=None):
+    """strips lists the nets left to right, or gives (source, drain) for alternating fingers.  Short channels
+    get the gate pin left of the Activ, where a pin on the finger would crowd the strips' drops."""
+    fingers = device["ng"] * (device["m"] if units is None else units)
+    finger_width = device["w"] / device["ng"]
+    device_cell = pcell("nmosHV" if kind == "n" else "pmosHV", w=microns(finger_width * fingers),
+                        l=microns(device["l"]), ng=str(fingers))
+    transform = place(item.cell, device_cell, x, 0)
+    active = pya.DBox()
+    for bounds in shapes_of(device_cell, ACTIV, transform):
+        active += bounds
+    polys = shapes_of(device_cell, GATPOLY, transform)
+    metal = shapes_of(device_cell, M1, transform)
     if isinstance(strips, tuple):
-        strips = [strips[i % 2] for i in range(fingers + 1)]
+        strips = [strips[index % 2] for index in range(fingers + 1)]
     if len(metal) != len(strips):
         raise RuntimeError(f"{item.cell.name}: {len(metal)} strips drawn, {len(strips)} nets given")
 
-    # source and drain pins near the top of each strip
-    top = act.top
-    y_strip = top - 0.2 if act.height() >= 0.4 else act.center().y
-    for b, net in zip(metal, strips):
+    # source and drain pins
+    top = active.top
+    y_strip = top - 0.2 if active.height() >= 0.4 else active.center().y
+    for strip, net in zip(metal, strips):
         if net is not None:
-            item.pin(net, b.center().x, y_strip)
+            item.pin(net, strip.center().x, y_strip)
 
-    # gate bar: Gat.d keeps the bar 0.10 off the Activ, Cnt.e the contacts 0.32
-    yc = top + 0.40
-    box(item.cell, GATPOLY, polys[0].left, top + 0.10, polys[-1].right, yc + 0.15)
-    for p in polys:
-        sq(item.cell, CONT, p.center().x, yc, 0.16)
-    gx = polys[0].center().x if dev["l"] >= 1.0 else act.left - 0.6
-    if gx < act.left:
+    # gate bar and pin
+    # Keep the bar 0.10 off the Activ for Gat.d and its contacts 0.32 off it for Cnt.e.
+    y_bar = top + 0.40
+    box(item.cell, GATPOLY, polys[0].left, top + 0.10, polys[-1].right, y_bar + 0.15)
+    for poly in polys:
+        square(item.cell, CONT, poly.center().x, y_bar, 0.16)
+    x_gate = polys[0].center().x if device["l"] >= 1.0 else active.left - 0.6
+    if x_gate < active.left:
         item.margin = max(item.margin, 0.7)
-    box(item.cell, M1, min(gx, polys[0].center().x) - 0.155, yc - 0.155, polys[-1].center().x + 0.155, yc + 0.155)
-    item.pin(gate, gx, yc)
+    box(item.cell, M1, min(x_gate, polys[0].center().x) - 0.155, y_bar - 0.155,
+        polys[-1].center().x + 0.155, y_bar + 0.155)
+    item.pin(gate, x_gate, y_bar)
 
-    # thick oxide over the device and its gate bar
-    tg = pya.DBox(polys[0].left, polys[0].bottom, polys[-1].right, yc + 0.15).enlarged(0.35, 0.35)
-    for b in shapes_of(pc, TGO, t):
-        tg += b
-    box(item.cell, TGO, tg.left, tg.bottom, tg.right, tg.top)
-    return act
+    # thick oxide with gate bar
+    oxide = pya.DBox(polys[0].left, polys[0].bottom, polys[-1].right, y_bar + 0.15).enlarged(0.35, 0.35)
+    for bounds in shapes_of(device_cell, TGO, transform):
+        oxide += bounds
+    box(item.cell, TGO, oxide.left, oxide.bottom, oxide.right, oxide.top)
+    return active
 
 
 def ntap(item, x, y, length, net):
-    """An ntap1 standing upright (0.78 wide), its pin near the top."""
-    pc = pcell("ntap1", w="0.78u", l=um(length))
-    t = place(item.cell, pc, x, y)
-    metal = shapes_of(pc, M1, t)[0]
+    device_cell = pcell("ntap1", w="0.78u", l=microns(length))
+    transform = place(item.cell, device_cell, x, y)
+    metal = shapes_of(device_cell, M1, transform)[0]
     item.pin(net, metal.center().x, metal.top - 0.3)
-    act = shapes_of(pc, ACTIV, t)[0]
-    return act
+    active = shapes_of(device_cell, ACTIV, transform)[0]
+    return active
 
 
 def well_box(item, net, margin=0.3):
-    """One NWell over everything drawn in the item so far."""
-    b = item.bbox().enlarged(margin, margin)
-    box(item.cell, NWELL, b.left, b.bottom, b.right, b.top)
-    item.wells.append((net, pya.DBox(snap(b.left), snap(b.bottom), snap(b.right), snap(b.top))))
+    bounds = item.bbox().enlarged(margin, margin)
+    box(item.cell, NWELL, bounds.left, bounds.bottom, bounds.right, bounds.top)
+    item.wells.append((net, pya.DBox(snap(bounds.left), snap(bounds.bottom), snap(bounds.right), snap(bounds.top))))
 
 
 def tgo_box(item):
-    b = bbox_on(item.cell, [TGO])
-    box(item.cell, TGO, b.left, b.bottom, b.right, b.top)
-    return b
+    bounds = bbox_on(item.cell, [TGO])
+    box(item.cell, TGO, bounds.left, bounds.bottom, bounds.right, bounds.top)
+    return bounds
 
 
-def mos_item(name, kind, dev, strips, gate, units=None):
+def mos_item(name, kind, device, strips, gate, units=None):
     item = Item(name)
-    mos(item, 0, kind, dev, strips, gate, units)
+    mos(item, 0, kind, device, strips, gate, units)
     return item
 
 
 def own_well_item(name, net, devices):
-    """PMOS in an n-well of its own, with an ntap on the well's net (the devices' source: the body tie).
-    devices: (dev, strips, gate) each."""
+    """net is the devices' source: the ntap ties their body to it."""
     item = Item(name)
     x = 0.0
-    for dev, strips, gate in devices:
-        act = mos(item, x, "p", dev, strips, gate)
-        x = act.right + 1.5
-    tg = tgo_box(item)
-    # TGO.b: the tie stays 0.27 off the thick oxide; NBL.f: its nBuLay 0.5 off the PMOS Activ
-    ntap(item, max(x - 0.5, tg.right + 0.4), 0.0, 2.0, net)
+    for device, strips, gate in devices:
+        active = mos(item, x, "p", device, strips, gate)
+        x = active.right + 1.5
+    oxide = tgo_box(item)
+
+    # body tie and well
+    # Keep the tie 0.27 off the thick oxide (TGO.b) and its nBuLay 0.5 off the PMOS Activ (NBL.f).
+    ntap(item, max(x - 0.5, oxide.right + 0.4), 0.0, 2.0, net)
     well_box(item, net)
     return item
 
 
-def dpantenna(item, x, y, dev, anode):
-    pc = pcell("dpantenna", w=um(dev["w"]), l=um(dev["l"]))
-    t = place(item.cell, pc, x, y)
-    act = shapes_of(pc, ACTIV, t)[0]
-    # M1.c1: the PCell's Metal1 has no endcap round its contact array
-    c = pya.DBox()
-    for b in shapes_of(pc, CONT, t):
-        c += b
-    box(item.cell, M1, c.left - 0.05, c.bottom - 0.05, c.right + 0.05, c.top + 0.05)
-    item.pin(anode, act.center().x, act.top - 0.5)
-    return act
+def dpantenna(item, x, y, device, anode):
+    device_cell = pcell("dpantenna", w=microns(device["w"]), l=microns(device["l"]))
+    transform = place(item.cell, device_cell, x, y)
+    active = shapes_of(device_cell, ACTIV, transform)[0]
+
+    # Draw Metal1 with an endcap round the contact array: the PCell's own Metal1 fails M1.c1.
+    contacts = pya.DBox()
+    for bounds in shapes_of(device_cell, CONT, transform):
+        contacts += bounds
+    box(item.cell, M1, contacts.left - 0.05, contacts.bottom - 0.05, contacts.right + 0.05, contacts.top + 0.05)
+    item.pin(anode, active.center().x, active.top - 0.5)
+    return active
 
 
 def clamp_item(name, follower, diode, source, drain, gate, anode):
-    """The clamp follower MPF and the clamp junction DCL share the n-well of net source (VCL): the follower's
-    body and the junction's cathode are both that net."""
+    """The follower MPF and the junction DCL share the n-well of net source (VCL), which is both the
+    follower's body and the junction's cathode."""
     item = Item(name)
-    act = mos(item, 0.0, "p", follower, [source, drain], gate)
-    tg = tgo_box(item)
-    tap = ntap(item, tg.right + 0.4, 0.0, 2.0, source)
+    mos(item, 0.0, "p", follower, [source, drain], gate)
+    oxide = tgo_box(item)
+    tap = ntap(item, oxide.right + 0.4, 0.0, 2.0, source)
     dpantenna(item, tap.right + 1.2, 0.0, diode, anode)
     well_box(item, source)
     return item
 
 
-def junction_item(name, dev, anode, cathode):
-    """A dpantenna in a wider n-well with an ntap on the cathode net."""
+def junction_item(name, device, anode, cathode):
     item = Item(name)
-    size = dev["l"]
+    size = device["l"]
     tap = ntap(item, 0.0, 1.0, max(size - 2.0, 2.0), cathode)
-    dpantenna(item, tap.right + 1.2, 0.0, dev, anode)
+    dpantenna(item, tap.right + 1.2, 0.0, device, anode)
     well_box(item, cathode, margin=0.6)
     return item
 
 
-def resistor_item(name, dev, ends):
-    """rhigh or rppd upright.  An odd b brings both ends to one side: turned 180 degrees, both face up.  With
-    an even b the bottom end is jogged left in Metal1, so that its drop runs beside the body, not over it."""
+def resistor_item(name, device, ends):
+    """An odd b brings both ends to one side: the body is turned 180 degrees so that both face up.  With an
+    even b the bottom end is jogged left in Metal1, so that its drop runs beside the body, not over it."""
     item = Item(name)
-    pc = pcell(dev["model"], w=um(dev["w"]), l=um(dev["l"]), b=str(int(dev["b"])))
-    odd = int(dev["b"]) % 2 == 1
-    t = place(item.cell, pc, 0, 0, rot=2 if odd else 0)
-    metal = shapes_of(pc, M1, t)
+    device_cell = pcell(device["model"], w=microns(device["w"]), l=microns(device["l"]), b=str(int(device["b"])))
+    odd = int(device["b"]) % 2 == 1
+    transform = place(item.cell, device_cell, 0, 0, rotation=2 if odd else 0)
+    metal = shapes_of(device_cell, M1, transform)
     if len(metal) != 2:
         raise RuntimeError(f"{name}: {len(metal)} resistor ends drawn")
+
+    # end pins
     if odd:
-        for b, net in zip(metal, ends):
-            item.pin(net, b.center().x, b.center().y)
+        for end, net in zip(metal, ends):
+            item.pin(net, end.center().x, end.center().y)
     else:
-        low, high = sorted(metal, key=lambda b: b.bottom)
-        body = pc.dbbox().transformed(t)
-        xj = body.left - 0.6
+        low, high = sorted(metal, key=lambda end: end.bottom)
+        body = device_cell.dbbox().transformed(transform)
+        x_jog = body.left - 0.6
         y = low.center().y
-        box(item.cell, M1, xj - 0.155, y - 0.13, low.right, y + 0.13)
-        item.pin(ends[0], xj, y)
+        box(item.cell, M1, x_jog - 0.155, y - 0.13, low.right, y + 0.13)
+        item.pin(ends[0], x_jog, y)
         item.pin(ends[1], high.center().x, high.center().y)
     return item
 
 
-def cap_item(name, dev, top, bottom):
-    """cmim with both plates brought up to Metal2 above it.  Top plate: a 2 um TopMetal1 strap to a TopVia1
-    on a Metal5 pad, then Via4..Via2.  Bottom plate: a Metal5 tab, then Via4..Via2.  The pad is kept 1.2 um off
-    the plate's Metal5, which is wider than 10 um (Mn.f 0.6)."""
+def cap_item(name, device, top_net, bottom_net):
+    """Both plates come up to Metal2 above the cap: the top one through a 2 um TopMetal1 strap and TopVia1 to a
+    Metal5 pad, the bottom one through a Metal5 tab.  The pad stays 1.2 um off the plate's Metal5, which is
+    wider than 10 um (Mn.f 0.6)."""
     item = Item(name)
     item.keepout = True
-    w, l = dev["w"], dev["l"]
-    place(item.cell, pcell("cmim", w=um(w), l=um(l)), 0, 0)
-    yt = l + 0.6 + 1.6
-    xs, xb = w - 2.0, 2.0
-    box(item.cell, TM1, xs - 1.0, l - 2.0, xs + 1.0, yt + 0.63)
-    sq(item.cell, TV1, xs, yt, CUT[TV1])
-    sq(item.cell, M5, xs, yt, 0.62)
+    width, length = device["w"], device["l"]
+    place(item.cell, pcell("cmim", w=microns(width), l=microns(length)), 0, 0)
+    y_pads = length + 0.6 + 1.6
+    x_top, x_bottom = width - 2.0, 2.0
+
+    # top plate
+    box(item.cell, TM1, x_top - 1.0, length - 2.0, x_top + 1.0, y_pads + 0.63)
+    square(item.cell, TV1, x_top, y_pads, CUT[TV1])
+    square(item.cell, M5, x_top, y_pads, 0.62)
     for cut in (V4, V3, V2):
-        via(item.cell, cut, xs, yt)
-    item.pin(top, xs, yt, M2)
-    box(item.cell, M5, xb - 0.4, l + 0.5, xb + 0.4, yt + 0.3)
+        via(item.cell, cut, x_top, y_pads)
+    item.pin(top_net, x_top, y_pads, M2)
+
+    # bottom plate
+    box(item.cell, M5, x_bottom - 0.4, length + 0.5, x_bottom + 0.4, y_pads + 0.3)
     for cut in (V4, V3, V2):
-        via(item.cell, cut, xb, yt)
-    item.pin(bottom, xb, yt, M2)
+        via(item.cell, cut, x_bottom, y_pads)
+    item.pin(bottom_net, x_bottom, y_pads, M2)
     return item
 
 
-def hbt_item(name, devices, dev_sizes, ring_net):
-    """npn13G2 in a row, each with its own substrate ring contacted, and a contacted p+ guard ring round them
-    all.  devices: (name, collector, base, emitter).  Each transistor's leads leave upwards in Metal2: emitter
-    1.6 um left, collector in the middle, base 1.6 um right (the base bar is carried there in Metal1, inside
-    TRANS, which takes metal only)."""
+def hbt_item(name, devices, sizes, ring_net):
+    """devices: (name, collector, base, emitter) each.  The leads leave upwards in Metal2: emitter 1.6 um left,
+    collector in the middle, base 1.6 um right.  The base bar is carried there in Metal1 because TRANS takes
+    metal only."""
     item = Item(name)
     pitch = 6.6             # the PCells' pSD boxes overlap; a gap under 0.31 would be pSD.b
-    for k, (dname, c, b, e) in enumerate(devices):
-        qx = k * pitch
-        place(item.cell, pcell("npn13G2", Nx=int(dev_sizes[dname].get("nx", 1))), qx, 0)
+    for index, (device_name, collector, base, emitter) in enumerate(devices):
+        x = index * pitch
+        place(item.cell, pcell("npn13G2", Nx=int(sizes[device_name].get("nx", 1))), x, 0)
 
-        # the PCell's ring: Activ + pSD, 0.5 wide, x +-3.15, y -3.13..3.58; contacted 0.37 off TRANS (npnG2.e)
-        xl, xr, yb, yt = qx - 3.15, qx + 3.15, -3.13, 3.58
-        contact_ring(item.cell, xl, yb, xr, yt, 0.5)
+        # Contact the PCell's ring (Activ + pSD, 0.5 wide, x +-3.15, y -3.13..3.58) 0.37 off TRANS for npnG2.e.
+        contact_ring(item.cell, x - 3.15, -3.13, x + 3.15, 3.58, 0.5)
 
         # collector
-        sq(item.cell, V1, qx, 1.13, CUT[V1])
-        box(item.cell, M2, qx - 0.145, 1.03, qx + 0.145, 1.23)
-        item.pin(c, qx, 1.23, M2)
-        # emitter: the PCell's Metal2, carried left
-        wire(item.cell, M2, qx - 0.8, 0.0, qx - 1.6, 0.0)
-        item.pin(e, qx - 1.6, 0.0, M2)
-        # base
-        box(item.cell, M1, qx + 0.9, -1.26, qx + 1.755, -1.02)
-        via(item.cell, V1, qx + 1.6, -1.14)
-        item.pin(b, qx + 1.6, -1.14, M2)
-        # tie the PCell's ring to the guard ring below it
-        box(item.cell, M1, qx - 0.3, -3.95, qx + 0.3, -3.1)
+        square(item.cell, V1, x, 1.13, CUT[V1])
+        box(item.cell, M2, x - 0.145, 1.03, x + 0.145, 1.23)
+        item.pin(collector, x, 1.23, M2)
 
-    # guard ring, 0.8 um outside the PCells' rings
+        # emitter carried left
+        wire(item.cell, M2, x - 0.8, 0.0, x - 1.6, 0.0)
+        item.pin(emitter, x - 1.6, 0.0, M2)
+
+        # base
+        box(item.cell, M1, x + 0.9, -1.26, x + 1.755, -1.02)
+        via(item.cell, V1, x + 1.6, -1.14)
+        item.pin(base, x + 1.6, -1.14, M2)
+
+        # PCell ring to guard ring
+        box(item.cell, M1, x - 0.3, -3.95, x + 0.3, -3.1)
+
+    # guard ring
     x1, x2 = -3.15 - 0.8 - 0.6, (len(devices) - 1) * pitch + 3.15 + 0.8 + 0.6
     y1, y2 = -3.13 - 0.8 - 0.6, 3.58 + 0.8 + 0.6
-    for (a, b_, c_, d) in ((x1, y1, x2, y1 + 0.6), (x1, y2 - 0.6, x2, y2), (x1, y1, x1 + 0.6, y2), (x2 - 0.6, y1, x2, y2)):
-        box(item.cell, ACTIV, a, b_, c_, d)
-        box(item.cell, PSD, a - 0.2, b_ - 0.2, c_ + 0.2, d + 0.2)
+    sides = ((x1, y1, x2, y1 + 0.6), (x1, y2 - 0.6, x2, y2), (x1, y1, x1 + 0.6, y2), (x2 - 0.6, y1, x2, y2))
+    for left, bottom, right, top in sides:
+        box(item.cell, ACTIV, left, bottom, right, top)
+        box(item.cell, PSD, left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)
     contact_ring(item.cell, x1, y1, x2, y2, 0.6)
     via(item.cell, V1, x1 + 0.3, y2 - 0.3)
     item.pin(ring_net, x1 + 0.3, y2 - 0.3, M2)
     return item
 
 
-def contact_ring(cell, xl, yb, xr, yt, width):
-    """Cont along the centre line of a ring of the given width, and Metal1 over it."""
-    h = width / 2
-    for (a, b, c, d) in ((xl, yb, xr, yb + width), (xl, yt - width, xr, yt), (xl, yb, xl + width, yt), (xr - width, yb, xr, yt)):
-        box(cell, M1, a, b, c, d)
+def contact_ring(cell, x1, y1, x2, y2, width):
+    half = width / 2
+    sides = ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2))
+    for left, bottom, right, top in sides:
+        box(cell, M1, left, bottom, right, top)
+
+    # contacts on the centre line
     pitch = 0.36
-    n = int((xr - xl - 2 * h - 0.16) / pitch)
-    for k in range(n + 1):
-        sq(cell, CONT, xl + h + k * pitch, yb + h, 0.16)
-        sq(cell, CONT, xl + h + k * pitch, yt - h, 0.16)
-    n = int((yt - yb - 2 * h - 0.72) / pitch)
-    for k in range(n + 1):
-        sq(cell, CONT, xl + h, yb + h + 0.36 + k * pitch, 0.16)
-        sq(cell, CONT, xr - h, yb + h + 0.36 + k * pitch, 0.16)
+    count = int((x2 - x1 - 2 * half - 0.16) / pitch)
+    for index in range(count + 1):
+        square(cell, CONT, x1 + half + index * pitch, y1 + half, 0.16)
+        square(cell, CONT, x1 + half + index * pitch, y2 - half, 0.16)
+    count = int((y2 - y1 - 2 * half - 0.72) / pitch)
+    for index in range(count + 1):
+        square(cell, CONT, x1 + half, y1 + half + 0.36 + index * pitch, 0.16)
+        square(cell, CONT, x2 - half, y1 + half + 0.36 + index * pitch, 0.16)
 
 
-# blocks: rows of items, a Metal3 channel above each row, Metal4 risers joining the channels, supply straps
-# on the left
+# rows and blocks
 class Row:
     def __init__(self, items, gap=0.4, tap=None):
         self.items, self.gap, self.tap = items, gap, tap
@@ -420,7 +427,7 @@ class Row:
 class Block:
     def __init__(self, name):
         self.name = name
-        self.cell = ly.create_cell(name)
+        self.cell = layout.create_cell(name)
         self.rows = []
         self.wells = []
 
@@ -428,7 +435,7 @@ class Block:
         self.rows.append(row)
 
     def plan(self, lift=None):
-        """Heights of rows and tracks.  lift adds space under one row: (row, um)."""
+        """lift: (row, microns) of extra space under one row."""
         self.channel_nets = []
         for row in self.rows:
             nets = []
@@ -438,395 +445,409 @@ class Block:
                         nets.append(net)
             self.channel_nets.append(nets)
 
-        # taps below a row, the items, then its channel
+        # tap, items, then channel
         y = 0.0
         self.bases, self.heights, self.tracks = [], [], []
-        for r, row in enumerate(self.rows):
-            if lift and lift[0] == r:
+        for row_index, row in enumerate(self.rows):
+            if lift and lift[0] == row_index:
                 y += lift[1]
             depth = {"p": 1.8, "n": 2.4}[row.tap[0]] if row.tap else 0.0
             base = snap(y + depth)
             height = max(item.bbox().height() for item in row.items)
-            # supplies on the tracks next to the row; RAMP on the outer one, next to a single other net
-            nets = sorted(self.channel_nets[r], key=lambda n: (n not in ("VSS", "VDD"), n == "RAMP", n))
-            first = base + height + 0.7
+
+            # Put the supplies on the tracks next to the row, and RAMP on the outer one, next to a single net.
+            nets = sorted(self.channel_nets[row_index], key=lambda net: (net not in ("VSS", "VDD"), net == "RAMP", net))
+            first_track = base + height + 0.7
             self.bases.append(base)
             self.heights.append(height)
-            self.tracks.append({net: snap(first + i * TRACK_PITCH) for i, net in enumerate(nets)})
-            y = first + (len(nets) - 1) * TRACK_PITCH + 0.8
+            self.tracks.append({net: snap(first_track + index * TRACK_PITCH) for index, net in enumerate(nets)})
+            y = first_track + (len(nets) - 1) * TRACK_PITCH + 0.8
         self.height = y
 
     def channel_of(self, net):
-        return [c for c, t in enumerate(self.tracks) if net in t]
+        return [channel for channel, tracks in enumerate(self.tracks) if net in tracks]
 
     def build(self):
         cell = self.cell
-        count = {}
+        channel_count = {}
         for nets in self.channel_nets:
             for net in nets:
-                count[net] = count.get(net, 0) + 1
+                channel_count[net] = channel_count.get(net, 0) + 1
 
         self.supply = {"VSS": (0.0, SUPPLY_WIDTH), "VDD": (SUPPLY_WIDTH + 0.6, 2 * SUPPLY_WIDTH + 0.6)}
-        x0 = 2 * SUPPLY_WIDTH + 0.6 + 1.6
+        x_start = 2 * SUPPLY_WIDTH + 0.6 + 1.6
 
-        # items, left to right from the supply straps, bottoms on the row's base
+        # items on the row bases
         drops = [[] for _ in self.rows]
         keepouts = [[] for _ in self.rows]
-        for r, row in enumerate(self.rows):
-            base = self.bases[r]
-            x = x0
+        for row_index, row in enumerate(self.rows):
+            base = self.bases[row_index]
+            x = x_start
             for item in row.items:
-                b = item.bbox()
+                bounds = item.bbox()
                 x += item.margin
-                dx, dy = snap(x - b.left), snap(base - b.bottom)
-                inst = cell.insert(pya.DCellInstArray(item.cell.cell_index(), pya.DTrans(dx, dy)))
-                inst.flatten(1)
-                for net, px, py, layer in item.pins:
-                    drops[r].append((net, snap(px + dx), snap(py + dy), layer))
-                for net, wb in item.wells:
-                    self.wells.append((net, wb.moved(dx, dy)))
+                dx, dy = snap(x - bounds.left), snap(base - bounds.bottom)
+                instance = cell.insert(pya.DCellInstArray(item.cell.cell_index(), pya.DTrans(dx, dy)))
+                instance.flatten(1)
+                for net, pin_x, pin_y, layer in item.pins:
+                    drops[row_index].append((net, snap(pin_x + dx), snap(pin_y + dy), layer))
+                for net, well in item.wells:
+                    self.wells.append((net, well.moved(dx, dy)))
                 if item.keepout:
-                    keepouts[r].append((b.left + dx, b.right + dx))
+                    keepouts[row_index].append((bounds.left + dx, bounds.right + dx))
                 item.cell.delete()
-                x = x + b.width() + row.gap
+                x = x + bounds.width() + row.gap
             right = x - row.gap
             if row.tap:
-                self._tap(r, row.tap, base, right)
-        riser_x = self._risers(count, drops, keepouts)
+                self._tap(row_index, row.tap, base, right)
+        riser_x = self._risers(channel_count, drops, keepouts)
 
-        # drops: Via1 where needed, Metal2 up to the net's track, Via2
+        # Metal2 drops to the tracks
         ends = {}
-        for r, pins in enumerate(drops):
-            tracks = self.tracks[r]
-            for na, nb, gap, x in drop_conflicts(pins):
-                raise RuntimeError(f"{self.name}: drops of {na} and {nb} {gap} um apart at x={x}")
-            for net, px, py, layer in pins:
-                ty = tracks[net]
-                if py > ty:
-                    raise RuntimeError(f"{self.name}: pin of {net} at y={py} above its track")
+        for row_index, pins in enumerate(drops):
+            tracks = self.tracks[row_index]
+            for net, other_net, gap, x in drop_conflicts(pins):
+                raise RuntimeError(f"{self.name}: drops of {net} and {other_net} {gap} um apart at x={x}")
+            for net, pin_x, pin_y, layer in pins:
+                y_track = tracks[net]
+                if pin_y > y_track:
+                    raise RuntimeError(f"{self.name}: pin of {net} at y={pin_y} above its track")
                 if layer == M1:
-                    via(cell, V1, px, py)
-                wire(cell, M2, px, py, px, ty)
-                via(cell, V2, px, ty)
-                ends.setdefault((r, net), []).append(px)
+                    via(cell, V1, pin_x, pin_y)
+                wire(cell, M2, pin_x, pin_y, pin_x, y_track)
+                via(cell, V2, pin_x, y_track)
+                ends.setdefault((row_index, net), []).append(pin_x)
 
-        # tracks, risers and supply straps
+        # tracks
         self.spans = {}
-        for r, tracks in enumerate(self.tracks):
-            for net, ty in tracks.items():
-                xs = ends.get((r, net), [])
+        for row_index, tracks in enumerate(self.tracks):
+            for net, y_track in tracks.items():
+                positions = ends.get((row_index, net), [])
                 if net in self.supply:
-                    s1, s2 = self.supply[net]
-                    xs = xs + [s1 + 0.2]
-                    via_row(cell, (V3,), s1 + 0.4, s2 - 0.4, ty, 3)
+                    strap_x1, strap_x2 = self.supply[net]
+                    positions = positions + [strap_x1 + 0.2]
+                    via_row(cell, (V3,), strap_x1 + 0.4, strap_x2 - 0.4, y_track, 3)
                 elif net in riser_x:
-                    xs = xs + [riser_x[net]]
-                    via(cell, V3, riser_x[net], ty)
-                wire(cell, M3, min(xs), ty, max(xs), ty)
-                # pads closer than 0.6 leave a notch in the track between them (M3.b): fill it
-                pads = sorted(set(xs))
-                for a, b in zip(pads, pads[1:]):
-                    if b - a < 0.6:
-                        box(cell, M3, a, ty - PAD / 2, b, ty + PAD / 2)
-                self.spans[(r, net)] = (min(xs), max(xs))
+                    positions = positions + [riser_x[net]]
+                    via(cell, V3, riser_x[net], y_track)
+                wire(cell, M3, min(positions), y_track, max(positions), y_track)
+
+                # Fill between pads closer than 0.6: they leave a notch in the track between them (M3.b).
+                pads = sorted(set(positions))
+                for first, second in zip(pads, pads[1:]):
+                    if second - first < 0.6:
+                        box(cell, M3, first, y_track - PAD / 2, second, y_track + PAD / 2)
+                self.spans[(row_index, net)] = (min(positions), max(positions))
+
+        # risers and supply straps
         for net, x in riser_x.items():
-            ys = [t[net] for t in self.tracks if net in t]
-            wire(cell, M4, x, min(ys), x, max(ys))
+            levels = [tracks[net] for tracks in self.tracks if net in tracks]
+            wire(cell, M4, x, min(levels), x, max(levels))
         content = cell.dbbox()
-        for net, (s1, s2) in self.supply.items():
-            box(cell, M4, s1, content.bottom, s2, content.top)
+        for net, (strap_x1, strap_x2) in self.supply.items():
+            box(cell, M4, strap_x1, content.bottom, strap_x2, content.top)
         self.content = cell.dbbox()
         self.frame = self.content.enlarged(FRAME, FRAME)
         self._check_wells()
 
-    def _risers(self, count, drops, keepouts):
-        """One Metal4 riser for each net found in more than one channel, as near the middle of its drops as
-        other risers (0.8 um, where their spans overlap) and the capacitors of the rows it crosses allow."""
+    def _risers(self, channel_count, drops, keepouts):
+        """Each riser goes as near the middle of its net's drops as the capacitors of the rows it crosses and
+        other risers allow (RISER_PITCH, where their spans overlap)."""
         placed = []
         riser_x = {}
-        nets = [n for n, k in count.items() if k > 1 and n not in self.supply]
-        for net in sorted(nets, key=lambda n: -count[n]):
-            ys = [t[net] for t in self.tracks if net in t]
-            lo, hi = min(ys), max(ys)
-            xs = sorted(px for pins in drops for n, px, *_ in pins if n == net)
-            want = xs[len(xs) // 2]
-            banned = [(a - 0.6, b + 0.6) for r, k in enumerate(keepouts) for a, b in k
-                      if self.bases[r] < hi and self.bases[r] + self.heights[r] > lo]
-            banned += [(x - RISER_PITCH, x + RISER_PITCH) for x, l2, h2 in placed if l2 < hi + 1.0 and h2 > lo - 1.0]
+        nets = [net for net, count in channel_count.items() if count > 1 and net not in self.supply]
+        for net in sorted(nets, key=lambda net: -channel_count[net]):
+            levels = [tracks[net] for tracks in self.tracks if net in tracks]
+            low, high = min(levels), max(levels)
+            positions = sorted(pin_x for pins in drops for pin_net, pin_x, *_ in pins if pin_net == net)
+            target = positions[len(positions) // 2]
+
+            # banned spans
+            banned = [(left - 0.6, right + 0.6) for row_index, row_keepouts in enumerate(keepouts)
+                      for left, right in row_keepouts
+                      if self.bases[row_index] < high and self.bases[row_index] + self.heights[row_index] > low]
+            banned += [(x - RISER_PITCH, x + RISER_PITCH) for x, other_low, other_high in placed
+                       if other_low < high + 1.0 and other_high > low - 1.0]
             banned.append((-1e9, 2 * SUPPLY_WIDTH + 1.2))
+
+            # nearest free x
             for step in range(80000):
-                x = snap(want + (step // 2) * GRID * (1 if step % 2 == 0 else -1))
-                if not any(a < x < b for a, b in banned):
+                x = snap(target + (step // 2) * GRID * (1 if step % 2 == 0 else -1))
+                if not any(left < x < right for left, right in banned):
                     break
             else:
                 raise RuntimeError(f"{self.name}: no room for the riser of {net}")
-            placed.append((x, lo, hi))
+            placed.append((x, low, high))
             riser_x[net] = x
         return riser_x
 
-    def _tap(self, r, tap, base, right):
-        """A tap strip under row r, from its supply strap to the row's end, with vias up to the strap.  A ptap
-        keeps 0.5 um off the row's thick oxide (TGO.b 0.27); an ntap gets the row's n-well round it."""
+    def _tap(self, row_index, tap, base, right):
+        """A ptap keeps 0.5 um off the row's thick oxide (TGO.b 0.27); an ntap gets the row's n-well round it."""
         cell = self.cell
         kind, net = tap
-        s1, s2 = self.supply[net]
-        pc = pcell("ptap1" if kind == "p" else "ntap1", w=um(right - s1 - 0.2), l="0.78u")
-        place(cell, pc, s1 + 0.2, base - 1.28)
-        via_row(cell, (V1, V2, V3), s1 + 0.5, s2 - 0.5, base - 0.89, 3)
-        row_box = pya.DBox(s1, base, right, base + self.heights[r])
+        strap_x1, strap_x2 = self.supply[net]
+        device_cell = pcell("ptap1" if kind == "p" else "ntap1", w=microns(right - strap_x1 - 0.2), l="0.78u")
+        place(cell, device_cell, strap_x1 + 0.2, base - 1.28)
+        via_row(cell, (V1, V2, V3), strap_x1 + 0.5, strap_x2 - 0.5, base - 0.89, 3)
+        row_box = pya.DBox(strap_x1, base, right, base + self.heights[row_index])
         if kind == "n":
-            wb = pya.DBox(snap(s1 - 0.3), snap(base - 1.78), snap(right + 0.3), snap(base + self.heights[r] + 0.3))
-            box(cell, NWELL, wb.left, wb.bottom, wb.right, wb.top)
-            self.wells.append((net, wb))
+            well = pya.DBox(snap(strap_x1 - 0.3), snap(base - 1.78), snap(right + 0.3),
+                            snap(base + self.heights[row_index] + 0.3))
+            box(cell, NWELL, well.left, well.bottom, well.right, well.top)
+            self.wells.append((net, well))
 
-        # one thick-oxide box over the row's devices (TGO.e)
-        tg = pya.DBox()
-        it = cell.begin_shapes_rec_touching(li(TGO), row_box.enlarged(0, -0.01))
-        while not it.at_end():
-            tg += it.shape().dbbox().transformed(it.dtrans())
-            it.next()
-        if not tg.empty():
-            box(cell, TGO, tg.left, tg.bottom, tg.right, tg.top)
+        # one thick-oxide box (TGO.e)
+        oxide = pya.DBox()
+        shape_iterator = cell.begin_shapes_rec_touching(layer_index(TGO), row_box.enlarged(0, -0.01))
+        while not shape_iterator.at_end():
+            oxide += shape_iterator.shape().dbbox().transformed(shape_iterator.dtrans())
+            shape_iterator.next()
+        if not oxide.empty():
+            box(cell, TGO, oxide.left, oxide.bottom, oxide.right, oxide.top)
 
     def exit(self, net, channel, side, inset=0.0):
-        """Carry a net's track in one channel out to the frame's left or right edge, stopping inset short of it."""
-        ty = self.tracks[channel][net]
-        lo, hi = self.spans[(channel, net)]
+        y_track = self.tracks[channel][net]
+        low, high = self.spans[(channel, net)]
         x_edge = snap(self.frame.left + inset if side == "left" else self.frame.right - inset)
         if side == "left":
-            box(self.cell, M3, x_edge, ty - WIRE / 2, lo, ty + WIRE / 2)
+            box(self.cell, M3, x_edge, y_track - WIRE / 2, low, y_track + WIRE / 2)
         else:
-            box(self.cell, M3, hi, ty - WIRE / 2, x_edge, ty + WIRE / 2)
-        return snap(ty), x_edge
+            box(self.cell, M3, high, y_track - WIRE / 2, x_edge, y_track + WIRE / 2)
+        return snap(y_track), x_edge
 
     def _check_wells(self):
-        boxes = [(net, (b.left, b.bottom, b.right, b.top)) for net, b in self.wells]
-        for na, nb, gap in well_conflicts(boxes):
-            raise RuntimeError(f"{self.name}: wells of {na} and {nb} {gap} um apart (NW.b1 {WELL_SPACE})")
+        boxes = [(net, (well.left, well.bottom, well.right, well.top)) for net, well in self.wells]
+        for net, other_net, gap in well_conflicts(boxes):
+            raise RuntimeError(f"{self.name}: wells of {net} and {other_net} {gap} um apart (NW.b1 {WELL_SPACE})")
 
 
-# ramp generator
 def ramp_block(sizes):
-    s = sizes["vtc_ramp"]
+    devices = sizes["vtc_ramp"]
     block = Block("vtc_ramp")
 
-    # bias legs and reset, NMOS
+    # NMOS bias legs and reset
     block.add(Row([
-        mos_item("MNB", "n", s["MNB"], ("VSS", "IBIAS"), "IBIAS"),
-        mos_item("MNL1", "n", s["MNL1"], ("VSS", "PBR"), "IBIAS"),
-        mos_item("MNL2", "n", s["MNL2"], ("VSS", "PCR"), "IBIAS"),
-        mos_item("MNL3", "n", s["MNL3"], ("VSS", "PBB"), "IBIAS"),
-        mos_item("MNV", "n", s["MNV"], ("VSS", "VR"), "VR"),
-        mos_item("MNR", "n", s["MNR"], ("VR", "NL"), "NL"),
-        mos_item("MNI", "n", s["MNI"], ("VR", "SW"), "NL"),
-        mos_item("MNS", "n", s["MNS"], ("RAMP", "SW"), "RST"),
+        mos_item("MNB", "n", devices["MNB"], ("VSS", "IBIAS"), "IBIAS"),
+        mos_item("MNL1", "n", devices["MNL1"], ("VSS", "PBR"), "IBIAS"),
+        mos_item("MNL2", "n", devices["MNL2"], ("VSS", "PCR"), "IBIAS"),
+        mos_item("MNL3", "n", devices["MNL3"], ("VSS", "PBB"), "IBIAS"),
+        mos_item("MNV", "n", devices["MNV"], ("VSS", "VR"), "VR"),
+        mos_item("MNR", "n", devices["MNR"], ("VR", "NL"), "NL"),
+        mos_item("MNI", "n", devices["MNI"], ("VR", "SW"), "NL"),
+        mos_item("MNS", "n", devices["MNS"], ("RAMP", "SW"), "RST"),
     ], tap=("p", "VSS")))
 
-    # PMOS bias, source array with dummies at both ends, cascode
-    if s["MPS"]["m"] != 2 or s["MPD"]["m"] != 2 or s["MPR"]["m"] != 1:
+    # PMOS bias, source array, cascode
+    if devices["MPS"]["m"] != 2 or devices["MPD"]["m"] != 2 or devices["MPR"]["m"] != 1:
         raise RuntimeError("the source array is drawn as MPD MPS MPR MPS MPD: MPS and MPD need m=2, MPR m=1")
     array = [
-        mos_item("MPD1", "p", s["MPD"], ("VDD", "VDD"), "VDD", units=1),
-        mos_item("MPS1", "p", s["MPS"], ("VDD", "SRC"), "PBG", units=1),
-        mos_item("MPR", "p", s["MPR"], ("VDD", "PBR"), "PBR"),
-        mos_item("MPS2", "p", s["MPS"], ("SRC", "VDD"), "PBG", units=1),
-        mos_item("MPD2", "p", s["MPD"], ("VDD", "VDD"), "VDD", units=1),
+        mos_item("MPD1", "p", devices["MPD"], ("VDD", "VDD"), "VDD", units=1),
+        mos_item("MPS1", "p", devices["MPS"], ("VDD", "SRC"), "PBG", units=1),
+        mos_item("MPR", "p", devices["MPR"], ("VDD", "PBR"), "PBR"),
+        mos_item("MPS2", "p", devices["MPS"], ("SRC", "VDD"), "PBG", units=1),
+        mos_item("MPD2", "p", devices["MPD"], ("VDD", "VDD"), "VDD", units=1),
     ]
     block.add(Row([
-        mos_item("MPB", "p", s["MPB"], ("VDD", "PBB"), "PBB"),
-        mos_item("MPP", "p", s["MPP"], ("VDD", "NL"), "PBB"),
-        mos_item("MPU", "p", s["MPU"], ("VDD", "VCL"), "PBB"),
-        mos_item("MPC", "p", s["MPC"], ("VDD", "PCR"), "PCR"),
+        mos_item("MPB", "p", devices["MPB"], ("VDD", "PBB"), "PBB"),
+        mos_item("MPP", "p", devices["MPP"], ("VDD", "NL"), "PBB"),
+        mos_item("MPU", "p", devices["MPU"], ("VDD", "VCL"), "PBB"),
+        mos_item("MPC", "p", devices["MPC"], ("VDD", "PCR"), "PCR"),
         *array,
-        mos_item("MPK", "p", s["MPK"], ("SRC", "RAMP"), "PCG"),
+        mos_item("MPK", "p", devices["MPK"], ("SRC", "RAMP"), "PCG"),
     ], tap=("n", "VDD")))
 
     # gate filter capacitors, top clamp
     block.add(Row([
-        cap_item("CF1", s["CF1"], "PBG", "VDD"),
-        cap_item("CF2", s["CF2"], "PCG", "VDD"),
-        clamp_item("CLAMP", s["MPF"], s["DCL"], source="VCL", drain="VSS", gate="IBIAS", anode="RAMP"),
+        cap_item("CF1", devices["CF1"], "PBG", "VDD"),
+        cap_item("CF2", devices["CF2"], "PCG", "VDD"),
+        clamp_item("CLAMP", devices["MPF"], devices["DCL"], source="VCL", drain="VSS", gate="IBIAS", anode="RAMP"),
     ], gap=1.5))
 
-    # ramp capacitor, gate filter resistors
+    # ramp capacitor, filter resistors
     block.add(Row([
-        cap_item("CR", s["CR"], "RAMP", "VSS"),
-        resistor_item("RF1", s["RF1"], ("PBR", "PBG")),
-        resistor_item("RF2", s["RF2"], ("PCR", "PCG")),
+        cap_item("CR", devices["CR"], "RAMP", "VSS"),
+        resistor_item("RF1", devices["RF1"], ("PBR", "PBG")),
+        resistor_item("RF2", devices["RF2"], ("PCR", "PCG")),
     ], gap=1.5))
     return block
 
 
-# comparator
 def comparator_block(sizes):
-    s = sizes["vtc_comparator"]
+    devices = sizes["vtc_comparator"]
     block = Block("vtc_comparator")
 
-    # NMOS: bias, tail, replica sink, second-stage mirror, common-source stage, inverters
+    # NMOS bias, tail, mirror, inverters
     block.add(Row([
-        mos_item("MNP", "n", s["MNP"], ("VSS", "PBF"), "NBIAS"),
-        mos_item("MNT", "n", s["MNT"], ("VSS", "E"), "NBIAS"),
-        mos_item("MNG", "n", s["MNG"], ("VSS", "VG"), "NBIAS"),
-        mos_item("MNM2", "n", s["MNM2"], ("VSS", "D2"), "D2"),
-        mos_item("MNM1", "n", s["MNM1"], ("VSS", "D1"), "D2"),
-        mos_item("MNC", "n", s["MNC"], ("VSS", "Y"), "D1"),
-        mos_item("MNI1", "n", s["MNI1"], ("VSS", "Z"), "Y"),
-        mos_item("MNI2", "n", s["MNI2"], ("VSS", "OUT"), "Z"),
+        mos_item("MNP", "n", devices["MNP"], ("VSS", "PBF"), "NBIAS"),
+        mos_item("MNT", "n", devices["MNT"], ("VSS", "E"), "NBIAS"),
+        mos_item("MNG", "n", devices["MNG"], ("VSS", "VG"), "NBIAS"),
+        mos_item("MNM2", "n", devices["MNM2"], ("VSS", "D2"), "D2"),
+        mos_item("MNM1", "n", devices["MNM1"], ("VSS", "D1"), "D2"),
+        mos_item("MNC", "n", devices["MNC"], ("VSS", "Y"), "D1"),
+        mos_item("MNI1", "n", devices["MNI1"], ("VSS", "Z"), "Y"),
+        mos_item("MNI2", "n", devices["MNI2"], ("VSS", "OUT"), "Z"),
     ], tap=("p", "VSS")))
 
     # input pair and protection
     block.add(Row([
-        hbt_item("HBT", [("Q1", "C1", "VIN", "E"), ("Q2", "C2", "RAMP", "E"), ("QD", "E", "E", "RAMP")], s, "VSS"),
-        junction_item("DV", s["DV"], anode="E", cathode="VIN"),
+        hbt_item("HBT", [("Q1", "C1", "VIN", "E"), ("Q2", "C2", "RAMP", "E"), ("QD", "E", "E", "RAMP")],
+                 devices, "VSS"),
+        junction_item("DV", devices["DV"], anode="E", cathode="VIN"),
     ], gap=1.5))
 
-    # PMOS sources on VDD: bias diode, folding sources, bootstrap source, second-stage tail, loads, inverters
+    # PMOS sources on VDD
     block.add(Row([
-        mos_item("MPB", "p", s["MPB"], ("VDD", "PBF"), "PBF"),
-        mos_item("MPF1", "p", s["MPF1"], ("VDD", "C1"), "PBF"),
-        mos_item("MPF2", "p", s["MPF2"], ("VDD", "C2"), "PBF"),
-        mos_item("MPS", "p", s["MPS"], ("VDD", "X"), "PBF"),
-        mos_item("MPT", "p", s["MPT"], ("VDD", "T2"), "PBF"),
-        mos_item("MPL", "p", s["MPL"], ("VDD", "Y"), "PBF"),
-        mos_item("MPI1", "p", s["MPI1"], ("VDD", "Z"), "Y"),
-        mos_item("MPI2", "p", s["MPI2"], ("VDD", "OUT"), "Z"),
+        mos_item("MPB", "p", devices["MPB"], ("VDD", "PBF"), "PBF"),
+        mos_item("MPF1", "p", devices["MPF1"], ("VDD", "C1"), "PBF"),
+        mos_item("MPF2", "p", devices["MPF2"], ("VDD", "C2"), "PBF"),
+        mos_item("MPS", "p", devices["MPS"], ("VDD", "X"), "PBF"),
+        mos_item("MPT", "p", devices["MPT"], ("VDD", "T2"), "PBF"),
+        mos_item("MPL", "p", devices["MPL"], ("VDD", "Y"), "PBF"),
+        mos_item("MPI1", "p", devices["MPI1"], ("VDD", "Z"), "Y"),
+        mos_item("MPI2", "p", devices["MPI2"], ("VDD", "OUT"), "Z"),
     ], tap=("n", "VDD")))
 
-    # PMOS in wells of their own: cascodes, bootstrap replica, second-stage pair
+    # PMOS in own wells
     block.add(Row([
-        own_well_item("MPK1", "C1", [(s["MPK1"], ["C1", "O1"], "VG")]),
-        own_well_item("MPK2", "C2", [(s["MPK2"], ["C2", "O2"], "VG")]),
-        own_well_item("MPR", "X", [(s["MPR"], ["X", "VG"], "VG")]),
-        own_well_item("PAIR", "T2", [(s["MPA1"], ["D1", "T2"], "O1"), (s["MPA2"], ["T2", "D2"], "O2")]),
+        own_well_item("MPK1", "C1", [(devices["MPK1"], ["C1", "O1"], "VG")]),
+        own_well_item("MPK2", "C2", [(devices["MPK2"], ["C2", "O2"], "VG")]),
+        own_well_item("MPR", "X", [(devices["MPR"], ["X", "VG"], "VG")]),
+        own_well_item("PAIR", "T2", [(devices["MPA1"], ["D1", "T2"], "O1"), (devices["MPA2"], ["T2", "D2"], "O2")]),
     ], gap=2.2))
 
     # loads, bootstrap resistor and capacitor
     block.add(Row([
-        resistor_item("RL1", s["RL1"], ("O1", "VSS")),
-        resistor_item("RL2", s["RL2"], ("O2", "VSS")),
-        resistor_item("RS", s["RS"], ("X", "E")),
-        cap_item("CB", s["CB"], "VG", "E"),
+        resistor_item("RL1", devices["RL1"], ("O1", "VSS")),
+        resistor_item("RL2", devices["RL2"], ("O2", "VSS")),
+        resistor_item("RS", devices["RS"], ("X", "E")),
+        cap_item("CB", devices["CB"], "VG", "E"),
     ], gap=1.5))
     return block
 
 
-def align(ramp, comp):
-    """Plan both blocks so that a RAMP track of the ramp and the comparator's RAMP track sit at one height:
-    the lower of the two gets space under its RAMP row, and the pair that adds the least height is taken."""
+def align(ramp, comparator):
+    """The lower of the two RAMP tracks gets space under its row so that both sit at one height; of the
+    ramp's RAMP channels, the one that adds the least height is taken."""
     ramp.plan()
-    comp.plan()
-    cc = comp.channel_of("RAMP")[0]
+    comparator.plan()
+    comparator_channel = comparator.channel_of("RAMP")[0]
     best = None
-    for c in ramp.channel_of("RAMP"):
-        diff = snap(ramp.tracks[c]["RAMP"] - comp.tracks[cc]["RAMP"])
-        height = max(ramp.height + max(-diff, 0.0), comp.height + max(diff, 0.0))
+    for channel in ramp.channel_of("RAMP"):
+        difference = snap(ramp.tracks[channel]["RAMP"] - comparator.tracks[comparator_channel]["RAMP"])
+        height = max(ramp.height + max(-difference, 0.0), comparator.height + max(difference, 0.0))
         if best is None or height < best[0]:
-            best = (height, c, diff)
-    _, c, diff = best
-    ramp.plan((c, -diff) if diff < 0 else None)
-    comp.plan((cc, diff) if diff > 0 else None)
+            best = (height, channel, difference)
+    _, ramp_channel, difference = best
+    ramp.plan((ramp_channel, -difference) if difference < 0 else None)
+    comparator.plan((comparator_channel, difference) if difference > 0 else None)
     ramp.build()
-    comp.build()
-    return c, cc
+    comparator.build()
+    return ramp_channel, comparator_channel
 
 
-# top cell: the two blocks side by side, supply rails, the shielded RAMP run and the ports
-def build_top(ramp, comp):
-    top = ly.create_cell("vtc")
+def build_top(ramp, comparator):
+    top = layout.create_cell("vtc")
 
-    ramp_channel, comp_channel = align(ramp, comp)
-    ramp_y, ramp_x = ramp.exit("RAMP", ramp_channel, "right", inset=0.6)
-    comp_y, comp_x = comp.exit("RAMP", comp_channel, "left", inset=0.6)
-    bias_r = ramp.exit("IBIAS", ramp.channel_of("IBIAS")[0], "right")
-    bias_c = comp.exit("NBIAS", comp.channel_of("NBIAS")[0], "left")
-    rst = ramp.exit("RST", ramp.channel_of("RST")[0], "left")
-    vin = comp.exit("VIN", comp.channel_of("VIN")[0], "right")
-    out = comp.exit("OUT", comp.channel_of("OUT")[-1], "right")
+    # block exits
+    ramp_channel, comparator_channel = align(ramp, comparator)
+    ramp_track_y, ramp_edge_x = ramp.exit("RAMP", ramp_channel, "right", inset=0.6)
+    comparator_track_y, comparator_edge_x = comparator.exit("RAMP", comparator_channel, "left", inset=0.6)
+    ramp_bias = ramp.exit("IBIAS", ramp.channel_of("IBIAS")[0], "right")
+    comparator_bias = comparator.exit("NBIAS", comparator.channel_of("NBIAS")[0], "left")
+    reset_exit = ramp.exit("RST", ramp.channel_of("RST")[0], "left")
+    input_exit = comparator.exit("VIN", comparator.channel_of("VIN")[0], "right")
+    output_exit = comparator.exit("OUT", comparator.channel_of("OUT")[-1], "right")
 
-    rx, ry = snap(-ramp.frame.left), snap(-ramp.frame.bottom)
-    cx = snap(ramp.frame.width() + GAP - comp.frame.left)
-    cy = snap(ramp_y + ry - comp_y)
-    top.insert(pya.DCellInstArray(ramp.cell.cell_index(), pya.DTrans(rx, ry)))
-    top.insert(pya.DCellInstArray(comp.cell.cell_index(), pya.DTrans(cx, cy)))
-    rf = ramp.frame.moved(rx, ry)
-    cf = comp.frame.moved(cx, cy)
+    # blocks side by side
+    ramp_dx, ramp_dy = snap(-ramp.frame.left), snap(-ramp.frame.bottom)
+    comparator_dx = snap(ramp.frame.width() + GAP - comparator.frame.left)
+    comparator_dy = snap(ramp_track_y + ramp_dy - comparator_track_y)
+    top.insert(pya.DCellInstArray(ramp.cell.cell_index(), pya.DTrans(ramp_dx, ramp_dy)))
+    top.insert(pya.DCellInstArray(comparator.cell.cell_index(), pya.DTrans(comparator_dx, comparator_dy)))
+    ramp_frame = ramp.frame.moved(ramp_dx, ramp_dy)
+    comparator_frame = comparator.frame.moved(comparator_dx, comparator_dy)
 
-    # supply rails under and over both blocks, the blocks' straps carried into them
-    x1, x2 = rf.left, cf.right
-    vss_top = min(rf.bottom, cf.bottom)
-    vdd_bottom = max(rf.top, cf.top)
+    # supply rails and straps
+    x1, x2 = ramp_frame.left, comparator_frame.right
+    vss_top = min(ramp_frame.bottom, comparator_frame.bottom)
+    vdd_bottom = max(ramp_frame.top, comparator_frame.top)
     box(top, M3, x1, vss_top - RAIL_HEIGHT, x2, vss_top)
     box(top, M3, x1, vdd_bottom, x2, vdd_bottom + RAIL_HEIGHT)
-    for block, dx, dy in ((ramp, rx, ry), (comp, cx, cy)):
+    for block, dx, dy in ((ramp, ramp_dx, ramp_dy), (comparator, comparator_dx, comparator_dy)):
         content = block.content.moved(dx, dy)
-        s1, s2 = block.supply["VSS"]
-        box(top, M4, s1 + dx, vss_top - RAIL_HEIGHT + 0.1, s2 + dx, content.bottom + 1.0)
-        via_array(top, V3, s1 + dx, vss_top - RAIL_HEIGHT + 0.1, s2 + dx, vss_top - 0.1)
-        s1, s2 = block.supply["VDD"]
-        box(top, M4, s1 + dx, content.top - 1.0, s2 + dx, vdd_bottom + RAIL_HEIGHT - 0.1)
-        via_array(top, V3, s1 + dx, vdd_bottom + 0.1, s2 + dx, vdd_bottom + RAIL_HEIGHT - 0.1)
+        strap_x1, strap_x2 = block.supply["VSS"]
+        box(top, M4, strap_x1 + dx, vss_top - RAIL_HEIGHT + 0.1, strap_x2 + dx, content.bottom + 1.0)
+        via_array(top, V3, strap_x1 + dx, vss_top - RAIL_HEIGHT + 0.1, strap_x2 + dx, vss_top - 0.1)
+        strap_x1, strap_x2 = block.supply["VDD"]
+        box(top, M4, strap_x1 + dx, content.top - 1.0, strap_x2 + dx, vdd_bottom + RAIL_HEIGHT - 0.1)
+        via_array(top, V3, strap_x1 + dx, vdd_bottom + 0.1, strap_x2 + dx, vdd_bottom + RAIL_HEIGHT - 0.1)
     label(top, M3, (x1 + x2) / 2, vss_top - RAIL_HEIGHT / 2, "VSS", 1.0)
     label(top, M3, (x1 + x2) / 2, vdd_bottom + RAIL_HEIGHT / 2, "VDD", 1.0)
 
-    # RAMP: Metal2 from block to block, a VSS Metal1 strip under it and a VSS Metal3 strip over it
-    y = snap(ramp_y + ry)
-    xa, xb = snap(ramp_x + rx), snap(comp_x + cx)
-    via(top, V2, xa, y)
-    via(top, V2, xb, y)
-    wire(top, M2, xa, y, xb, y)
-    label(top, M2, (rf.right + cf.left) / 2, y, "RAMP")
-    shield = 2.0
-    box(top, M1, rf.right, y - shield / 2, cf.left, y + shield / 2)
-    box(top, M3, rf.right, y - shield / 2, cf.left, y + shield / 2)
-    for x in (rf.right + 0.4, cf.left - 0.4):
+    # RAMP run shielded by VSS
+    ramp_y = snap(ramp_track_y + ramp_dy)
+    x_ramp, x_comparator = snap(ramp_edge_x + ramp_dx), snap(comparator_edge_x + comparator_dx)
+    via(top, V2, x_ramp, ramp_y)
+    via(top, V2, x_comparator, ramp_y)
+    wire(top, M2, x_ramp, ramp_y, x_comparator, ramp_y)
+    label(top, M2, (ramp_frame.right + comparator_frame.left) / 2, ramp_y, "RAMP")
+    shield_width = 2.0
+    box(top, M1, ramp_frame.right, ramp_y - shield_width / 2, comparator_frame.left, ramp_y + shield_width / 2)
+    box(top, M3, ramp_frame.right, ramp_y - shield_width / 2, comparator_frame.left, ramp_y + shield_width / 2)
+    for x in (ramp_frame.right + 0.4, comparator_frame.left - 0.4):
         for side in (-1, 1):
-            via(top, V1, x, y + side * 0.65)
-            via(top, V2, x, y + side * 0.65)
-    xv = snap(rf.right + 1.5)
-    box(top, M4, xv - 0.5, vss_top - RAIL_HEIGHT + 0.1, xv + 0.5, y + 0.8)
-    via_array(top, V3, xv - 0.5, y - 0.8, xv + 0.5, y + 0.8)
-    via_array(top, V3, xv - 0.5, vss_top - RAIL_HEIGHT + 0.1, xv + 0.5, vss_top - 0.1)
+            via(top, V1, x, ramp_y + side * 0.65)
+            via(top, V2, x, ramp_y + side * 0.65)
+    x_strap = snap(ramp_frame.right + 1.5)
+    box(top, M4, x_strap - 0.5, vss_top - RAIL_HEIGHT + 0.1, x_strap + 0.5, ramp_y + 0.8)
+    via_array(top, V3, x_strap - 0.5, ramp_y - 0.8, x_strap + 0.5, ramp_y + 0.8)
+    via_array(top, V3, x_strap - 0.5, vss_top - RAIL_HEIGHT + 0.1, x_strap + 0.5, vss_top - 0.1)
 
-    # IBIAS: from the ramp's bias channel to the comparator's, a Metal4 jog in the gap
-    ya, yb = snap(bias_r[0] + ry), snap(bias_c[0] + cy)
-    for yy in (ya, yb):
-        if abs(yy - y) < shield / 2 + 0.6:
-            raise RuntimeError(f"IBIAS at y={yy} runs into the RAMP shield at y={y}")
-    xj = snap(cf.left - 1.5)
-    box(top, M3, rf.right, ya - WIRE / 2, xj + 0.2, ya + WIRE / 2)
-    box(top, M3, xj - 0.2, yb - WIRE / 2, cf.left, yb + WIRE / 2)
-    if ya != yb:
-        via(top, V3, xj, ya)
-        via(top, V3, xj, yb)
-        wire(top, M4, xj, ya, xj, yb)
-    label(top, M3, rf.right + 0.6, ya, "IBIAS")
+    # IBIAS across the gap
+    bias_y_ramp, bias_y_comparator = snap(ramp_bias[0] + ramp_dy), snap(comparator_bias[0] + comparator_dy)
+    for bias_y in (bias_y_ramp, bias_y_comparator):
+        if abs(bias_y - ramp_y) < shield_width / 2 + 0.6:
+            raise RuntimeError(f"IBIAS at y={bias_y} runs into the RAMP shield at y={ramp_y}")
+    x_jog = snap(comparator_frame.left - 1.5)
+    box(top, M3, ramp_frame.right, bias_y_ramp - WIRE / 2, x_jog + 0.2, bias_y_ramp + WIRE / 2)
+    box(top, M3, x_jog - 0.2, bias_y_comparator - WIRE / 2, comparator_frame.left, bias_y_comparator + WIRE / 2)
+    if bias_y_ramp != bias_y_comparator:
+        via(top, V3, x_jog, bias_y_ramp)
+        via(top, V3, x_jog, bias_y_comparator)
+        wire(top, M4, x_jog, bias_y_ramp, x_jog, bias_y_comparator)
+    label(top, M3, ramp_frame.right + 0.6, bias_y_ramp, "IBIAS")
 
     # ports on the outer edges
-    for (yy, xe), dx, dy, name, sign in ((rst, rx, ry, "RST", 1), (vin, cx, cy, "VIN", -1), (out, cx, cy, "OUT", -1)):
-        xx, yy = snap(xe + dx), snap(yy + dy)
-        box(top, M3, xx, yy - WIRE / 2, xx + sign * 0.8, yy + WIRE / 2)
-        label(top, M3, xx + sign * 0.4, yy, name)
+    ports = ((reset_exit, ramp_dx, ramp_dy, "RST", 1), (input_exit, comparator_dx, comparator_dy, "VIN", -1),
+             (output_exit, comparator_dx, comparator_dy, "OUT", -1))
+    for (track_y, edge_x), dx, dy, name, sign in ports:
+        port_x, port_y = snap(edge_x + dx), snap(track_y + dy)
+        box(top, M3, port_x, port_y - WIRE / 2, port_x + sign * 0.8, port_y + WIRE / 2)
+        label(top, M3, port_x + sign * 0.4, port_y, name)
     return top
 
 
 def main(sizes_file, output_file):
-    with open(sizes_file, "rb") as f:
-        sizes = tomllib.load(f)
+    with open(sizes_file, "rb") as file:
+        sizes = tomllib.load(file)
     ramp = ramp_block(sizes)
-    comp = comparator_block(sizes)
-    top = build_top(ramp, comp)
-    out_dir = os.path.dirname(output_file)
-    if out_dir:
-        os.makedirs(out_dir, exist_ok=True)
+    comparator = comparator_block(sizes)
+    top = build_top(ramp, comparator)
+
+    # write and report
+    output_dir = os.path.dirname(output_file)
+    if output_dir:
+        os.makedirs(output_dir, exist_ok=True)
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
-    ly.write(output_file, options)
-    b = top.dbbox()
-    print(f"wrote {output_file}: {b.width():.2f} x {b.height():.2f} um, {b.width() * b.height():.0f} um2;"
+    layout.write(output_file, options)
+    bounds = top.dbbox()
+    print(f"wrote {output_file}: {bounds.width():.2f} x {bounds.height():.2f} um,"
+          f" {bounds.width() * bounds.height():.0f} um2;"
           f" vtc_ramp {ramp.frame.width():.2f} x {ramp.frame.height():.2f},"
-          f" vtc_comparator {comp.frame.width():.2f} x {comp.frame.height():.2f}")
+          f" vtc_comparator {comparator.frame.width():.2f} x {comparator.frame.height():.2f}")
 
 
-# klayout -rd sizes=... -rd output=... sets these names
+# Read sizes and output from globals: klayout -rd sets them as names in the script.
 if __name__ == "__main__":
     main(globals().get("sizes", "design/vtc.sizes.toml"), globals().get("output", "build/gds/vtc.gds"))
