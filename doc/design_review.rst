@@ -40,7 +40,7 @@ First review
      - serious
      - With VIN = A, a reset edge while RAMP is high lets the off HBT's collector float and its VCE peak near 2 V.
      - Folding current above the tail keeps every cascode on; the reset limiter holds the fall to 10 mV/ns; CB ties
-       the cascode gates to E, which took the peak at fs from 1.33 V to 1.15 V in the schematic runs.
+       the cascode gates to E, so they follow a reset edge and a collector's step does not kick them.
      - vce testbench run 1, reset edges at B and at A, rows ``hbt_vce`` (samples) and ``hbt_vce_corners``.
    * - 4
      - serious
@@ -53,15 +53,15 @@ First review
      - serious
      - A 350 ns ramp phase from a 0.7 V reset level reaches B too late for inputs near B.
      - RST high 550 ns and low 450 ns; reset level at least 0.9 V; slope at least 4.5 V/us.
-     - ``rst_to_out_ns`` of the delay testbench, pending as ``vtc:spec:rst_to_out``; the crossings as
-       ``vtc_benches:crossings``.
+     - ``rst_to_out_ns`` of the delay testbench, pending as ``vtc:spec:rst_to_out``. The reset levels and slopes
+       at the crossings are in the run of ``signoff/vtc_crossings.toml``.
    * - 6
      - serious
      - A MOS top clamp conducts 17 % of the ramp current at B at ff and 85 C and moves 0.27 V when cold.
-     - A 4 um by 4 um p+ in n-well junction to VCL near 1.9 V. The junction is small because its capacitance,
-       growing as RAMP nears VCL, bent the ramp by 0.15 % at 10 um by 10 um.
+     - A 3 um by 3 um p+ in n-well junction to VCL near 1.9 V. The junction is small because its capacitance grows
+       as RAMP nears VCL and bends the ramp.
      - ramp testbench, rows ``ramp_nonlinearity`` (samples) and ``ramp_nonlinearity_corners``; the ff, 85 C and
-       ss, -40 C crossings wait for ``vtc_benches:crossings``.
+       ss, -40 C crossings in ``signoff/vtc_crossings.toml``, and the vce testbench there at ss, -40 C.
    * - 7
      - serious
      - Without the ramp cascode a long source alone may still meet the 0.1 % row, so the named fault may pass.
@@ -107,17 +107,17 @@ Second review
      - Covered by
    * - 1
      - Current of the E-to-RAMP diode during reset at 85 C with VIN = B moves the ramp's start with VIN.
-     - Held for the sign-off corners: the reset level rises to about 1.0 V at ss_hot, where the diode carries
-       well under 50 nA at the end of a reset. At ff and 85 C the reset level is 0.89 V and the diode carries about
-       0.4 uA in the schematic runs; that crossing stays open.
-     - vce testbench, ``reset_diode_na``, row ``reset_diode_current`` at every corner. The straight-line error of
-       RST-to-OUT over nine inputs waits for the delay testbench; the ff, 85 C crossing for
-       ``vtc_benches:crossings``.
+     - Held at the sign-off corners: the reset level rises to 1.0 V at ss_hot, where the diode carries 5.5 nA at
+       the end of a reset. At the ff, 85 C, 3.0 V crossing the reset level is 0.89 V and the diode carries 391 nA;
+       that case is listed as ``miss:reset_diode_ff_hot``.
+     - vce testbench, ``reset_diode_na``, row ``reset_diode_current`` at every corner and in
+       ``signoff/vtc_crossings.toml``. The straight-line error of RST-to-OUT over nine inputs waits for the delay
+       testbench.
    * - 2
      - With VIN at 0.9 V or 0 V and RAMP at the clamp, the VIN side's reverse VBE passes 1.0 V.
-     - Fixed with DV, a junction diode from E to VIN. An HBT diode there would itself see 1.02 V of reverse VBE
-       when VIN is high and the supply off, so a junction, which stands that voltage, took its place. The VIN driver
-       sinks up to 15 uA when VIN is below the window and RAMP high.
+     - Fixed with DV, a junction diode from E to VIN. An HBT diode there would itself be reverse biased by VIN - E,
+       a VBE at high current, when VIN is high and the supply off, so a junction, which stands that voltage, took
+       its place. The VIN driver sinks up to 14.5 uA when VIN is below the window and RAMP high.
      - vce testbench run 3: power-up with VIN at 0 V, then ramps at VIN = 0.9 V; rows ``hbt_reverse_vbe``,
        ``hbt_reverse_vbe_corners`` and ``hbt_vce_corners``; ``vin_sink_ua``.
    * - 3
@@ -126,3 +126,22 @@ Second review
      - Not built yet. ``doc/csa.rst`` fixes the port table: electrons in, positive pulses, baseline 1.15 V, peak at
        most 2.1 V at 16 fC.
      - ``csa:shaper_drives_vtc``.
+
+Figures
+-------
+
+The worst value of each row above, on the extracted netlist, from ``signoff run signoff/vtc.toml``: at the five
+corners, and over the 30 mismatch samples at tt.
+
+==============================  =======  =======================  ======================
+Row                             Finding  Worst corner             Worst sample
+==============================  =======  =======================  ======================
+``last_stage_low``              1        0.046 V at ss_hot        0.038 V
+``last_stage_high``             1        -0.0014 V at sf          -0.0015 V
+``out_toggles``                 1        5 at every corner        5 in every sample
+``pair_vce_in_window``          2        0.515 V at sf            0.435 V
+``hbt_vce``                     3        1.272 V at fs            1.236 V
+``hbt_reverse_vbe``             4        0.958 V at ff_cold       0.897 V
+``ramp_nonlinearity``           6, 10    0.038 % at ss_hot        0.033 %
+``reset_diode_current``         case 1   5.5 nA at ss_hot         not run
+==============================  =======  =======================  ======================

@@ -25,9 +25,20 @@ Operation
 ---------
 
 RST runs at 1 MHz, asserted for 550 ns and low for 450 ns. While RST is asserted, RAMP falls at about 10 mV/ns to
-a reset level of 0.90 V to 1.0 V and OUT falls. When RST goes low, RAMP rises at 4.5 V/us to 5.8 V/us, crosses the
-window in 170 ns to 220 ns, and stops at the top clamp, 2.6 V to 2.9 V. OUT rises a few nanoseconds after RAMP
-passes VIN, so the time from RST falling to OUT rising carries the sample.
+a reset level and OUT falls. When RST goes low, RAMP rises, crosses the window and stops at the top clamp. OUT
+rises a few nanoseconds after RAMP passes VIN, so the time from RST falling to OUT rising carries the sample.
+
+The levels below are the ramp testbench's on the extracted netlist at the five corners, from ``signoff run
+signoff/vtc.toml``.
+
+=====================  ==================
+Quantity               Over the corners
+=====================  ==================
+Reset level            0.90 V to 1.0 V
+Slope                  4.5 V/us to 5.7 V/us
+Window, A to B         175 ns to 220 ns
+Top clamp              2.7 V to 2.9 V
+=====================  ==================
 
 The first stage is an npn13G2 pair on a 20 uA tail with a folded cascode whose gates follow the emitter node E.
 Its outputs, near 0.3 V, drive a PMOS pair with a mirror load, then a common-source stage and two inverters.
