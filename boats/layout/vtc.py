@@ -26,7 +26,7 @@ RAIL_HEIGHT = 3.0       # Metal3 supply rails of the top cell
 FRAME = 1.0             # free margin around each block's content
 GAP = 6.0               # between the ramp and the comparator
 DROP_SPACE = 0.60       # between Metal2 drops of different nets
-# Keep NW.b1 by hand, since the kit deck joins wells through MOS channels.
+# The generator holds NW.b1 itself, since the kit deck joins wells through MOS channels and never fires it.
 WELL_SPACE = 1.8
 
 layout = pya.Layout()
