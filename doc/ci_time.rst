@@ -2,18 +2,17 @@ CI time
 =======
 
 CI must finish within 60 minutes on 2 cores. The table gives ``bash .ci/run`` on a clean clone with an empty HOME
-on this project's build machine, held to two of its cores with ``taskset -c 0,1``, and once with all eight cores
-on the commit before, which ran the same testbenches.
+on this project's build machine, once held to two of its cores with ``taskset -c 0,1`` and once with all eight.
 
 ===================================  ====================  ===================
 Step                                 2 cores               8 cores
 ===================================  ====================  ===================
-Netlist and GDS                      7 s                   6 s
-Tests, virtual environment included  36 s                  36 s
-Sign-off: DRC                        30 s                  34 s
-Sign-off: LVS and extraction         4 s                   5 s
-Sign-off: testbenches                about 12 min          about 4.5 min
-Whole run                            13 min 15 s           5 min 43 s
+Netlist and GDS                      7 s                   7 s
+Tests, virtual environment included  36 s                  33 s
+Sign-off: DRC                        30 s                  15 s
+Sign-off: LVS and extraction         4 s                   4 s
+Sign-off: testbenches                about 12 min          about 2.5 min
+Whole run                            13 min 15 s           3 min 55 s
 ===================================  ====================  ===================
 
 The testbenches are 110 runs of ngspice: ramp and vce at the five corners and over 30 mismatch samples at tt, and
