@@ -38,7 +38,7 @@ $(VENV)/done: pyproject.toml
 	$(VENV)/bin/pip install --quiet $(REQUIREMENTS)
 	touch $@
 
-test: $(VENV)/done netlist
+test: $(VENV)/done
 	$(VENV)/bin/python -m pytest -q
 
 signoff: netlist gds

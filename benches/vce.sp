@@ -22,13 +22,15 @@ Vreplica emitter 0 0
 set num_threads=1
 define larger(a, b) (a + b + abs(a - b))/2
 define smaller(a, b) (a + b - abs(a - b))/2
+define hbt_vce(first, second, emitter, level) larger(larger(first - emitter, second - emitter), emitter - level)
+define hbt_vbe_reverse(base, emitter, level) larger(larger(emitter - base, emitter - level), level - emitter)
 
 * run 1: power-up at VIN = B with RST low, then ramps and reset edges at B, then at A
 tran 2n 8u uic
 let vce_q1 = v(xdut.xcomp.c1) - v(xdut.xcomp.e)
 let vce_q2 = v(xdut.xcomp.c2) - v(xdut.xcomp.e)
-let ramps_vce_max_v = vecmax(larger(larger(vce_q1, vce_q2), v(xdut.xcomp.e) - v(ramp)))
-let ramps_vbe_reverse_max_v = vecmax(larger(larger(v(xdut.xcomp.e) - v(vin), v(xdut.xcomp.e) - v(ramp)), v(ramp) - v(xdut.xcomp.e)))
+let ramps_vce_max_v = vecmax(hbt_vce(v(xdut.xcomp.c1), v(xdut.xcomp.c2), v(xdut.xcomp.e), v(ramp)))
+let ramps_vbe_reverse_max_v = vecmax(hbt_vbe_reverse(v(vin), v(xdut.xcomp.e), v(ramp)))
 let vce_max_v = ramps_vce_max_v
 let vbe_reverse_max_v = ramps_vbe_reverse_max_v
 print ramps_vce_max_v ramps_vbe_reverse_max_v vce_max_v vbe_reverse_max_v
@@ -49,8 +51,8 @@ print reset_diode_na
 alterparam bias_on=0
 reset
 tran 2n 5u uic
-let open_vce_max_v = vecmax(larger(larger(v(xdut.xcomp.c1) - v(xdut.xcomp.e), v(xdut.xcomp.c2) - v(xdut.xcomp.e)), v(xdut.xcomp.e) - v(ramp)))
-let open_vbe_reverse_max_v = vecmax(larger(larger(v(xdut.xcomp.e) - v(vin), v(xdut.xcomp.e) - v(ramp)), v(ramp) - v(xdut.xcomp.e)))
+let open_vce_max_v = vecmax(hbt_vce(v(xdut.xcomp.c1), v(xdut.xcomp.c2), v(xdut.xcomp.e), v(ramp)))
+let open_vbe_reverse_max_v = vecmax(hbt_vbe_reverse(v(vin), v(xdut.xcomp.e), v(ramp)))
 let vce_max_v = open_vce_max_v
 let vbe_reverse_max_v = open_vbe_reverse_max_v
 print open_vce_max_v open_vbe_reverse_max_v vce_max_v vbe_reverse_max_v
@@ -63,8 +65,8 @@ alterparam vin_slew=1u
 alterparam rst_delay=7u
 reset
 tran 2n 10u uic
-let low_vce_max_v = vecmax(larger(larger(v(xdut.xcomp.c1) - v(xdut.xcomp.e), v(xdut.xcomp.c2) - v(xdut.xcomp.e)), v(xdut.xcomp.e) - v(ramp)))
-let low_vbe_reverse_max_v = vecmax(larger(larger(v(xdut.xcomp.e) - v(vin), v(xdut.xcomp.e) - v(ramp)), v(ramp) - v(xdut.xcomp.e)))
+let low_vce_max_v = vecmax(hbt_vce(v(xdut.xcomp.c1), v(xdut.xcomp.c2), v(xdut.xcomp.e), v(ramp)))
+let low_vbe_reverse_max_v = vecmax(hbt_vbe_reverse(v(vin), v(xdut.xcomp.e), v(ramp)))
 let vce_max_v = low_vce_max_v
 let vbe_reverse_max_v = low_vbe_reverse_max_v
 print low_vce_max_v low_vbe_reverse_max_v vce_max_v vbe_reverse_max_v

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -31,8 +30,6 @@ def ngspice(tmp_path, circuit, control):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
 
 
-
-
 # worst of several devices in the vce testbench
 
 @pytest.mark.parametrize("first, second, largest, smallest", [
@@ -50,6 +47,25 @@ def test_larger_and_smaller_pick_the_worst_in_both_orders(tmp_path, first, secon
     found = ngspice(tmp_path, circuit, control)
     assert found["high_ab"] == pytest.approx(largest) and found["high_ba"] == pytest.approx(largest)
     assert found["low_ab"] == pytest.approx(smallest) and found["low_ba"] == pytest.approx(smallest)
+
+
+# levels that make Q1, Q2 or QD the worst in turn, early or late; E sits at 1.0 V
+@pytest.mark.parametrize("c1, c2, ramp, vin, vce, reverse", [
+    ("pwl(0 2.2 1u 1.5)", "1.6", "1.3", "0.8", 1.2, 0.3),     # VCE of Q1 early; reverse VBE of QD
+    ("1.5", "pwl(0 1.6 1u 2.3)", "1.3", "0.8", 1.3, 0.3),     # VCE of Q2 late
+    ("1.1", "1.2", "pwl(0 1.0 1u 0.6)", "0.5", 0.4, 0.5),     # VCE of QD late; reverse VBE of Q1
+    ("1.1", "1.2", "pwl(0 0.4 1u 1.0)", "0.9", 0.6, 0.6),     # reverse VBE of Q2 early
+])
+def test_hbt_worst_of_three(tmp_path, c1, c2, ramp, vin, vce, reverse):
+    circuit = "\n".join([f"Vc1 c1 0 {c1}", f"Vc2 c2 0 {c2}", f"Vramp ramp 0 {ramp}", "Ve e 0 1.0", f"Vin vin 0 {vin}",
+                         "R1 c1 0 1k", "R2 c2 0 1k", "R3 ramp 0 1k", "R4 e 0 1k", "R5 vin 0 1k"])
+    control = defines("vce.sp") + ["tran 10n 1u",
+                                   "let worst_vce = vecmax(hbt_vce(v(c1), v(c2), v(e), v(ramp)))",
+                                   "let worst_reverse = vecmax(hbt_vbe_reverse(v(vin), v(e), v(ramp)))",
+                                   "print worst_vce worst_reverse"]
+    found = ngspice(tmp_path, circuit, control)
+    assert found["worst_vce"] == pytest.approx(vce)
+    assert found["worst_reverse"] == pytest.approx(reverse)
 
 
 def test_window_mask_ignores_vce_outside_the_window(tmp_path):
