@@ -44,6 +44,27 @@ test: $(VENV)/done
 signoff: netlist gds
 	signoff run signoff/vtc.toml
 
+# substrate PNP of the clamp and VIN protection junctions, run once outside CI
+# The pnp deck runs on the schematic, since its variant of the cell is written from the schematic's netlist. The
+# ramp testbench then runs on the extracted cell with the PNP, as a deck made from benches/ramp.sp, which also holds
+# the cell itself, since signoff runs no deck without it.
+study-pnp: build/netlist/vtc.spice build/gds/vtc.gds benches/pnp_variant.py benches/pnp.sp benches/ramp.sp
+	mkdir -p build/study
+	$(PYTHON) benches/pnp_variant.py build/netlist/vtc.spice build/study/vtc_pnp.spice
+	signoff sim signoff/vtc_crossings.toml pnp ramp --schematic --samples 0 \
+	    --corner tt,ss_hot,ff_cold,ss_cold_3v6,cross_ff_hot_3v0 --out build/study/pnp
+	signoff extract signoff/vtc.toml vtc
+	$(PYTHON) benches/pnp_variant.py build/extracted/vtc.spice build/study/vtc_pnp_extracted.spice
+	sed -e 's/^\(xdut .*\) vtc$$/\1 vtc_pnp/' -e '1a .include $$ROOT/build/study/vtc_pnp_extracted.spice' \
+	    -e '/^xdut /a Ijunction vdd junction_ibias 5u' \
+	    -e '/^xdut /a xjunction vdd 0 junction_ibias vin rst junction_ramp junction_out vtc' \
+	    benches/ramp.sp > build/study/pnp_ramp.sp
+	grep -q '^xdut .* vtc_pnp$$' build/study/pnp_ramp.sp
+	signoff sim signoff/vtc_crossings.toml pnp_ramp ramp --samples 0 \
+	    --corner tt,ss_hot,ff_cold,ss_cold_3v6,cross_ff_hot_3v0 --out build/study/pnp_extracted
+
+.PHONY: study-pnp
+
 clean:
 	rm -rf build
 

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan of the voltage-to-time cell went through a review of twelve findings and a second review of three cases.
-This table keeps each one with its fix and the testbench figure or run that shows it. Figures are read from
-``build/signoff/vtc/report.json`` of ``signoff run signoff/vtc.toml`` on the extracted netlist, at the five corners
-and on 30 mismatch samples at tt; the rows named are those of ``signoff/vtc.toml`` and its locked limits. Work that a
-later part of the project covers names its row in ``signoff/pending``.
+The plan of the voltage-to-time cell went through a review of twelve findings and a second review of three cases,
+and the cell as built went through a review of three more findings. The tables keep each one with its fix and the
+testbench figure or run that shows it. Figures are read from ``build/signoff/vtc/report.json`` of ``signoff run
+signoff/vtc.toml`` on the extracted netlist, at the six corners and on 30 mismatch samples at tt, and for the row
+``hbt_vce_cold_samples`` on 30 samples at ss_cold_3v6. The rows named are those of ``signoff/vtc.toml`` and its locked
+limits. Work that a later part of the project covers names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -108,7 +109,7 @@ Second review
    * - 1
      - Current of the E-to-RAMP diode during reset at 85 C with VIN = B moves the ramp's start with VIN.
      - Held at the sign-off corners: the reset level rises to 1.0 V at ss_hot, where the diode carries 5.5 nA at
-       the end of a reset. At the ff, 85 C, 3.0 V crossing the reset level is 0.89 V and the diode carries 391 nA;
+       the end of a reset. At the ff, 85 C, 3.0 V crossing the reset level is 0.95 V and the diode carries 388 nA;
        that case is listed as ``miss:reset_diode_ff_hot``.
      - vce testbench, ``reset_diode_na``, row ``reset_diode_current`` at every corner and in
        ``signoff/vtc_crossings.toml``. The straight-line error of RST-to-OUT over nine inputs waits for the delay
@@ -127,21 +128,67 @@ Second review
        most 2.1 V at 16 fC.
      - ``csa:shaper_drives_vtc``.
 
+Review of the built cell
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 28 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - serious
+     - The collectors sat at X = E + I_s R_s with I_s the 1.0 uA difference of a 2.5 uA and a 1.5 uA mirror through
+       800 kohm of rhigh. The resistor rises by a third from 27 C to -40 C and the small mirrors' mismatch came
+       through the difference 2.5 times, so the pair's VCE reached 1.65 V at ss, -40 C, 3.6 V on one sample.
+     - RS is 684 kohm of rppd, which moves by 2 % over temperature, in an n-well tied to E. MPS gives 1.25 uA and
+       the replica sink MNG 0.31 uA, long devices both, so I_s is 0.94 uA and the offset is 0.62 V at tt. The
+       cascodes are 20 um wide, and the replica has the current density of a fully switched cascode.
+     - rows ``hbt_vce_cold_samples`` (30 samples at ss_cold_3v6), ``hbt_vce`` and ``hbt_vce_corners``;
+       ``pair_vce_in_window`` and its samples; the offset table of *Sizing of the voltage-to-time cell*; the crossings run at ss,
+       -40 C with 3.0 V and 3.6 V and at ff, 85 C, 3.0 V, each with 30 samples.
+   * - 14
+     - moderate
+     - With IBIAS open the common-source output Y floated near 1.4 V and the inverters drew about 80 uA.
+     - RY, about 2.5 Mohm of rhigh from Y to VSS, holds Y low without bias. In operation MPL overrides it and it
+       adds up to 1.3 uA while OUT is high.
+     - vce testbench run 2, rows ``open_bias_supply`` (at most 1 uA) and ``open_bias_out_low`` (at most 0.3 V) at
+       every corner.
+   * - 15
+     - moderate
+     - After the crossing at a low VIN, Q2 saturates near the top of the ramp and DV conducts, so VIN sinks a
+       current that depends on the signal.
+     - The drive that VIN needs is written into "Driving VIN" of *Voltage-to-time cell* and the output levels of
+       *Charge-sensitive amplifier and shaper*.
+     - vce testbench run 1, figures ``vin_before_*_na``, ``vin_after_*_na`` and ``vin_settled_*_na`` at B,
+       mid-window and A; the shaper-drives-cell testbench, pending as ``csa:shaper_drives_vtc``.
+
 Figures
 -------
 
-The worst value of each row above, on the extracted netlist, from ``signoff run signoff/vtc.toml``: at the five
-corners, and over the 30 mismatch samples at tt.
+The worst value of each row above, on the extracted netlist, from ``signoff run signoff/vtc.toml``: at the six
+corners, and over the 30 mismatch samples at tt, and at ss_cold_3v6 where a row draws them there.
 
-==============================  =======  =======================  ======================
+==============================  =======  =======================  ==============================
 Row                             Finding  Worst corner             Worst sample
-==============================  =======  =======================  ======================
-``last_stage_low``              1        0.046 V at ss_hot        0.038 V
-``last_stage_high``             1        -0.0014 V at sf          -0.0015 V
+==============================  =======  =======================  ==============================
+``last_stage_low``              1        0.044 V at ss_hot        0.033 V
+``last_stage_high``             1        0.024 V at sf            0.019 V
 ``out_toggles``                 1        5 at every corner        5 in every sample
-``pair_vce_in_window``          2        0.515 V at sf            0.435 V
-``hbt_vce``                     3        1.272 V at fs            1.236 V
-``hbt_reverse_vbe``             4        0.958 V at ff_cold       0.897 V
-``ramp_nonlinearity``           6, 10    0.038 % at ss_hot        0.033 %
+``pair_vce_in_window``          2        0.534 V at sf            0.530 V
+``hbt_vce``                     3, 13    1.094 V at ss_cold_3v6   0.998 V at tt, 1.101 V at ss_cold_3v6
+``hbt_reverse_vbe``             4        0.958 V at ff_cold       0.902 V
+``ramp_nonlinearity``           6, 10    0.038 % at ss_hot        0.032 %
+``open_bias_supply``            14       0.0018 uA at ss_hot      not run
+``open_bias_out_low``           14       19 nV at ff_cold         not run
 ``reset_diode_current``         case 1   5.5 nA at ss_hot         not run
-==============================  =======  =======================  ======================
+==============================  =======  =======================  ==============================
+
+At the crossings, run outside CI with 30 samples at ss, -40 C with 3.0 V and 3.6 V and at ff, 85 C, 3.0 V, the
+largest VCE of any HBT is 1.101 V (ss, 3.6 V) and the smallest VCE of the pair in the window 0.458 V (ff, 85 C).
+Those runs are ``signoff sim signoff/vtc_crossings.toml ramp vce supply --corner cross_ss_cold_3v0,ss_cold_3v6
+--samples 30`` and ``signoff sim signoff/vtc_crossings.toml vce --corner cross_ff_hot_3v0 --samples 30``.

@@ -23,13 +23,14 @@ Clamp pull-up      MPU, one unit of MPB        5 uA
 PMOS bias (comp.)  MNP into MPB                5 uA
 Tail               MNT, four units             20 uA
 Folding sources    MPF1, MPF2, five units      25 uA each
-Bootstrap          MPS, half a unit            2.5 uA
-Replica sink       MNG, 1.2/4 of a unit        1.5 uA
+Bootstrap          MPS, a quarter unit         1.25 uA
+Replica sink       MNG, a sixteenth unit       0.31 uA
 Second stage       MPT, two units              10 uA
 Common source      MPL, two units              10 uA
 =================  ==========================  ===========
 
-The sum, IBIAS included, is 117.5 uA against the 150 uA row.
+The sum, IBIAS included, is 116.3 uA against the 150 uA row. The pull-down RY adds up to 1.3 uA while OUT is
+high.
 
 Ramp
 ----
@@ -68,18 +69,46 @@ The pair Q1, Q2 (npn13G2, Nx = 1) shares the tail's 20 uA, so E = VIN - VBE(10 u
 VIN - 0.66 V at 85 C. Each collector is fed by 25 uA, more than the whole tail, so each cascode always conducts.
 At balance each cascode carries 15 uA into a 20 kohm load, an output level of 0.30 V.
 
-The cascode gates follow E. MPS feeds 2.5 uA into X, MNG takes 1.5 uA through the replica MPR, and the remaining
-I_s = 1.0 uA flows through RS (rhigh, 12 stripes of 20 um, about 800 kohm) into E, so X = E + 0.8 V. The replica
-(1/1 um at 1.5 uA) has the cascodes' current density at balance (10/1 um at 15 uA), so the collectors also sit at
-X and VCE = I_s R_s = 0.8 V at balance. A fully switched side carries 5 uA in its cascode, whose VSG is then about
-0.1 V lower, so its VCE is about 0.7 V. RS falls as it warms, which is why 0.8 V and not 0.6 V: the switched
-side keeps 0.4 V at ff and 85 C. The cascodes are wide so that with E near 0 V at power-up their VSG at
-25 uA holds the collectors near 1.3 V, not higher. CB (0.5 pF) ties VG to E, so the gates follow a reset edge at
-once and a collector's step does not kick them.
+The cascode gates follow E. MPS (4/8 um, a quarter unit) feeds 1.25 uA into X, the replica MPR and its sink MNG
+(1/8 um) take 0.31 uA from X to VG, and the remaining I_s = 0.94 uA flows through RS into E. RS is p+ poly
+(rppd, 65 stripes of 20 um), 684 kohm at tt, so X = E + 0.64 V. Its value moves by 2 % from -40 C to 85 C, where
+the rhigh that it replaces moved by a third, so the offset follows only the rppd corner of plus or minus 10 % and the
+mismatch of I_s. Both bias devices are long, and the sink is a quarter of the source, so a mismatch of either
+reaches I_s at most 1.3 times. The replica cannot take its current from anywhere but X, so I_s remains the
+difference of MPS and MNG.
+
+The replica (1/1 um at 0.31 uA) has the current density of a cascode whose side is fully switched on (20/1 um at
+the 6 uA that the folding source leaves over the tail), so that side's collector sits at X and its VCE equals the
+offset. At balance each cascode carries 15 uA and its collector sits about 0.1 V above X, and an off side's, at
+25 uA, about 0.2 V above X. The cascodes are wide so that these steps stay small.
+
+RS lies over an n-well tied to E. Its capacitance to that well moves with E, so X keeps up with E when E follows a
+rising RAMP after the crossing. Over the substrate, MPS's 1.25 uA would have to charge that capacitance as E rises
+and X would fall behind E, which lowers the switched side's VCE during the ramp. CB (0.5 pF) ties VG to E, so the
+gates follow a reset edge at once and a collector's step does not kick them.
+
+The offset X - E at mid-window is nearly flat over temperature and follows the rppd corner. The table gives it at
+the end of a reset, on the extracted netlist, at ss (passives and HBT at wcs) and ff (at bcs) with each supply, and
+over the 30 mismatch samples in brackets. It comes from ``signoff sim signoff/vtc_crossings.toml vce --corner
+cross_ss_cold_3v0,ss_cold_3v6,cross_ff_hot_3v0,ff_cold --at temp=-40,27,85``. At A the offset is 10 mV to 20 mV
+higher and at B 7 mV to 10 mV lower, since MPS and MNG see the drain voltage move with E.
+
+==============  ======================  ======================  ======================
+Corner          -40 C                   27 C                    85 C
+==============  ======================  ======================  ======================
+ss, 3.0 V       0.68 V (0.61 to 0.73)   0.68 V (0.62 to 0.72)   0.68 V (0.63 to 0.72)
+ss, 3.6 V       0.70 V (0.63 to 0.75)   0.70 V (0.64 to 0.74)   0.70 V (0.64 to 0.74)
+ff, 3.0 V       0.56 V (0.50 to 0.60)   0.55 V (0.50 to 0.59)   0.56 V (0.51 to 0.59)
+ff, 3.6 V       0.57 V (0.51 to 0.61)   0.57 V (0.52 to 0.61)   0.57 V (0.52 to 0.60)
+==============  ======================  ======================  ======================
+
+In the same run the smallest VCE of the pair in the window is 0.46 V (ff, 3.0 V, 85 C) and the largest VCE of any
+HBT is 1.10 V (ss, 3.6 V, -40 C), over every sample.
 
 QD clamps E - RAMP at one VBE. DV, a 10 um by 10 um p+ in n-well junction from E to VIN, clamps E - VIN at one
 junction drop; a junction stands the reverse voltage that an HBT diode in its place would see when VIN is high and
 the cell unpowered.
 
 The second stage is a PMOS pair on a 10 uA tail with an NMOS mirror load; its output D1 drives MNC against MPL's
-10 uA, and two inverters drive OUT.
+10 uA, and two inverters drive OUT. RY (rhigh, 37 stripes of 20 um, 2.5 Mohm at tt) pulls Y to VSS. In operation
+MPL overrides it. With IBIAS open MPL is off, and RY holds Y low, so OUT is low and the inverters draw no current.

@@ -200,6 +200,8 @@ N 3600 160 3740 160 {lab=VSS}
 N 20 -350 20 -340 {lab=PBF}
 N 1120 -120 1120 -80 {lab=E}
 N 1920 -170 1920 -160 {lab=VG}
+N 3180 -60 3180 -30 {lab=Y}
+N 3180 30 3180 60 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MNP
 l=2u
 w=4u
@@ -269,7 +271,7 @@ spiceprefix=X
 C {lab_pin.sym} 1300 -380 0 0 {name=p14 sig_type=std_logic lab=PBF}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -200 0 0 {name=MPK1
 l=1u
-w=10u
+w=20u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -298,7 +300,7 @@ spiceprefix=X
 C {lab_pin.sym} 1560 -380 0 0 {name=p18 sig_type=std_logic lab=PBF}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MPK2
 l=1u
-w=10u
+w=20u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -317,8 +319,8 @@ m=1
 }
 C {lab_pin.sym} 1620 -90 0 0 {name=p21 sig_type=std_logic lab=O2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -380 0 0 {name=MPS
-l=2u
-w=2u
+l=8u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -334,19 +336,19 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2120 -270 0 1 {name=p23 sig_type=std_logic lab=X}
-C {sg13g2_pr/rhigh.sym} 2120 -200 0 0 {name=RS
+C {sg13g2_pr/rppd.sym} 2120 -200 0 0 {name=RS
 w=0.5e-6
 l=20e-6
-model=rhigh
-body=VSS
+model=rppd
+body=E
 spiceprefix=X
-b=11
+b=64
 m=1
 }
 C {lab_pin.sym} 2120 -150 0 0 {name=p24 sig_type=std_logic lab=E}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 100 0 0 {name=MNG
-l=2u
-w=1.2u
+l=8u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -464,3 +466,14 @@ C {lab_pin.sym} 3440 -120 0 0 {name=p38 sig_type=std_logic lab=Z}
 C {opin.sym} 3700 -120 0 0 {name=p39 lab=OUT}
 C {iopin.sym} -160 -440 0 1 {name=p40 lab=VDD}
 C {iopin.sym} -160 160 0 1 {name=p41 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 3180 0 0 0 {name=RY
+w=0.5e-6
+l=20e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=36
+m=1
+}
+C {lab_pin.sym} 3180 -60 0 0 {name=p42 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 3180 60 0 0 {name=p43 sig_type=std_logic lab=VSS}

@@ -330,6 +330,17 @@ def resistor_item(name, device, ends):
     return item
 
 
+def well_resistor_item(name, device, ends, well_net):
+    """A resistor over an n-well of its own, whose tie sits left of the body."""
+    item = resistor_item(name, device, ends)
+    body = item.bbox()
+    tap = ntap(item, body.left - 3.0, body.bottom, 2.0, well_net)
+    well = item.bbox().enlarged(0.6, 0.6)
+    box(item.cell, NWELL, well.left, well.bottom, well.right, well.top)
+    item.wells.append((well_net, pya.DBox(snap(well.left), snap(well.bottom), snap(well.right), snap(well.top))))
+    return item
+
+
 def cap_item(name, device, top_net, bottom_net):
     """Both plates come up to Metal2 above the cap: the top one through a 2 um TopMetal1 strap and TopVia1 to a
     Metal5 pad, the bottom one through a Metal5 tab.  The pad stays 1.2 um off the plate's Metal5, which is
@@ -719,8 +730,9 @@ def comparator_block(sizes):
     block.add(Row([
         resistor_item("RL1", devices["RL1"], ("O1", "VSS")),
         resistor_item("RL2", devices["RL2"], ("O2", "VSS")),
-        resistor_item("RS", devices["RS"], ("X", "E")),
+        well_resistor_item("RS", devices["RS"], ("X", "E"), "E"),
         cap_item("CB", devices["CB"], "VG", "E"),
+        resistor_item("RY", devices["RY"], ("Y", "VSS")),
     ], gap=1.5))
     return block
 

@@ -30,3 +30,11 @@ On a fresh machine, from the repository's root:
 | `make test` | makes a virtual environment with the test requirements and runs the tests |
 
 `bash .ci/run` does both, prints `signoff/pending`, and fails unless sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
+
+Some runs stay outside CI, because they are studies of corners or models beyond the specification's. Their figures are
+in the documents that name them.
+
+| Command | What it runs |
+|---|---|
+| `signoff sim signoff/vtc_crossings.toml ramp vce supply --corner cross_ss_cold_3v0,cross_ff_hot_3v0,cross_ss_rc_bcs,cross_ff_rc_wcs --samples 0` | the crossings of the corner ranges |
+| `make study-pnp` | the clamp and VIN junctions as the kit's vertical PNP |
