@@ -334,7 +334,7 @@ def well_resistor_item(name, device, ends, well_net):
     """A resistor over an n-well of its own, whose tie sits left of the body."""
     item = resistor_item(name, device, ends)
     body = item.bbox()
-    tap = ntap(item, body.left - 3.0, body.bottom, 2.0, well_net)
+    ntap(item, body.left - 3.0, body.bottom, 2.0, well_net)
     well = item.bbox().enlarged(0.6, 0.6)
     box(item.cell, NWELL, well.left, well.bottom, well.right, well.top)
     item.wells.append((well_net, pya.DBox(snap(well.left), snap(well.bottom), snap(well.right), snap(well.top))))
