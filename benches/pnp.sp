@@ -27,6 +27,9 @@ Cjunction junction_out 0 50f
 
 .control
 set num_threads=1
+define larger(a, b) (a + b + abs(a - b))/2
+define hbt_vce(first, second, emitter, level) larger(larger(first - emitter, second - emitter), emitter - level)
+define hbt_vbe_reverse(base, emitter, level) larger(larger(emitter - base, emitter - level), level - emitter)
 
 * The junction's current is read from its three diodes, which only the schematic's netlist names, so the deck
 * runs with --schematic.
@@ -84,28 +87,14 @@ let dv_ramps_substrate_share_2 = dv_collector_2/dv_emitter_2
 let dv_ramps_substrate_share_3 = dv_collector_3/dv_emitter_3
 print dv_ramps_ua dv_ramps_substrate_share_1 dv_ramps_substrate_share_2 dv_ramps_substrate_share_3
 
-* Each figure is the greatest over Q1, Q2 and QD, as in the vce testbench. The three maxima go into one vector
-* for vecmax, since ngspice has no maximum of two waveforms. Q1's reverse VBE, E - VIN, is also printed alone as
-* the VIN side, which DV holds.
-let worst = vector(3)
-let worst[0] = vecmax(v(xdut.xcomp.c1) - v(xdut.xcomp.e))
-let worst[1] = vecmax(v(xdut.xcomp.c2) - v(xdut.xcomp.e))
-let worst[2] = vecmax(v(xdut.xcomp.e) - v(ramp))
-let pnp_ramps_vce_max_v = vecmax(worst)
-let worst[0] = vecmax(v(xdut.xcomp.e) - v(vin))
-let worst[1] = vecmax(v(xdut.xcomp.e) - v(ramp))
-let worst[2] = vecmax(v(ramp) - v(xdut.xcomp.e))
-let pnp_ramps_vbe_reverse_max_v = vecmax(worst)
-let pnp_ramps_vin_side_vbe_reverse_v = worst[0]
-let worst[0] = vecmax(v(xjunction.xcomp.c1) - v(xjunction.xcomp.e))
-let worst[1] = vecmax(v(xjunction.xcomp.c2) - v(xjunction.xcomp.e))
-let worst[2] = vecmax(v(xjunction.xcomp.e) - v(junction_ramp))
-let junction_ramps_vce_max_v = vecmax(worst)
-let worst[0] = vecmax(v(xjunction.xcomp.e) - v(junction_vin))
-let worst[1] = vecmax(v(xjunction.xcomp.e) - v(junction_ramp))
-let worst[2] = vecmax(v(junction_ramp) - v(xjunction.xcomp.e))
-let junction_ramps_vbe_reverse_max_v = vecmax(worst)
-let junction_ramps_vin_side_vbe_reverse_v = worst[0]
+* Each figure is the greatest over Q1, Q2 and QD, with the vce testbench's functions. Q1's reverse VBE,
+* E - VIN, is also printed alone as the VIN side, which DV holds.
+let pnp_ramps_vce_max_v = vecmax(hbt_vce(v(xdut.xcomp.c1), v(xdut.xcomp.c2), v(xdut.xcomp.e), v(ramp)))
+let pnp_ramps_vbe_reverse_max_v = vecmax(hbt_vbe_reverse(v(vin), v(xdut.xcomp.e), v(ramp)))
+let pnp_ramps_vin_side_vbe_reverse_v = vecmax(v(xdut.xcomp.e) - v(vin))
+let junction_ramps_vce_max_v = vecmax(hbt_vce(v(xjunction.xcomp.c1), v(xjunction.xcomp.c2), v(xjunction.xcomp.e), v(junction_ramp)))
+let junction_ramps_vbe_reverse_max_v = vecmax(hbt_vbe_reverse(v(junction_vin), v(xjunction.xcomp.e), v(junction_ramp)))
+let junction_ramps_vin_side_vbe_reverse_v = vecmax(v(xjunction.xcomp.e) - v(junction_vin))
 print pnp_ramps_vce_max_v junction_ramps_vce_max_v pnp_ramps_vbe_reverse_max_v junction_ramps_vbe_reverse_max_v
 print pnp_ramps_vin_side_vbe_reverse_v junction_ramps_vin_side_vbe_reverse_v
 
@@ -130,25 +119,12 @@ let junction_vin_sink_ua = junction_vin_sink*1e6
 print dv_low_ua dv_low_substrate_share pnp_vin_sink_ua junction_vin_sink_ua
 
 * greatest over Q1, Q2 and QD, as in run 2
-let worst = vector(3)
-let worst[0] = vecmax(v(xdut.xcomp.c1) - v(xdut.xcomp.e))
-let worst[1] = vecmax(v(xdut.xcomp.c2) - v(xdut.xcomp.e))
-let worst[2] = vecmax(v(xdut.xcomp.e) - v(ramp))
-let pnp_low_vce_max_v = vecmax(worst)
-let worst[0] = vecmax(v(xdut.xcomp.e) - v(vin))
-let worst[1] = vecmax(v(xdut.xcomp.e) - v(ramp))
-let worst[2] = vecmax(v(ramp) - v(xdut.xcomp.e))
-let pnp_low_vbe_reverse_max_v = vecmax(worst)
-let pnp_low_vin_side_vbe_reverse_v = worst[0]
-let worst[0] = vecmax(v(xjunction.xcomp.c1) - v(xjunction.xcomp.e))
-let worst[1] = vecmax(v(xjunction.xcomp.c2) - v(xjunction.xcomp.e))
-let worst[2] = vecmax(v(xjunction.xcomp.e) - v(junction_ramp))
-let junction_low_vce_max_v = vecmax(worst)
-let worst[0] = vecmax(v(xjunction.xcomp.e) - v(junction_vin))
-let worst[1] = vecmax(v(xjunction.xcomp.e) - v(junction_ramp))
-let worst[2] = vecmax(v(junction_ramp) - v(xjunction.xcomp.e))
-let junction_low_vbe_reverse_max_v = vecmax(worst)
-let junction_low_vin_side_vbe_reverse_v = worst[0]
+let pnp_low_vce_max_v = vecmax(hbt_vce(v(xdut.xcomp.c1), v(xdut.xcomp.c2), v(xdut.xcomp.e), v(ramp)))
+let pnp_low_vbe_reverse_max_v = vecmax(hbt_vbe_reverse(v(vin), v(xdut.xcomp.e), v(ramp)))
+let pnp_low_vin_side_vbe_reverse_v = vecmax(v(xdut.xcomp.e) - v(vin))
+let junction_low_vce_max_v = vecmax(hbt_vce(v(xjunction.xcomp.c1), v(xjunction.xcomp.c2), v(xjunction.xcomp.e), v(junction_ramp)))
+let junction_low_vbe_reverse_max_v = vecmax(hbt_vbe_reverse(v(junction_vin), v(xjunction.xcomp.e), v(junction_ramp)))
+let junction_low_vin_side_vbe_reverse_v = vecmax(v(xjunction.xcomp.e) - v(junction_vin))
 print pnp_low_vce_max_v junction_low_vce_max_v pnp_low_vbe_reverse_max_v junction_low_vbe_reverse_max_v
 print pnp_low_vin_side_vbe_reverse_v junction_low_vin_side_vbe_reverse_v
 .endc

@@ -21,10 +21,19 @@ def defines(deck):
     return [line for line in (BENCHES / deck).read_text().split("\n") if line.startswith("define ")]
 
 
-def ngspice(tmp_path, circuit, control):
+def run_deck(tmp_path, circuit, control):
     deck = tmp_path / "deck.sp"
     deck.write_text("* test deck\n" + circuit + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    return subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+
+
+def failing_run(tmp_path, circuit, control):
+    done = run_deck(tmp_path, circuit, control)
+    return done.stdout + done.stderr
+
+
+def ngspice(tmp_path, circuit, control):
+    done = run_deck(tmp_path, circuit, control)
     assert done.returncode == 0, done.stdout + done.stderr
     assert not re.search(r"(?m)^(Error|.*failed!)", done.stdout), done.stdout
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
@@ -167,22 +176,16 @@ def test_vin_current_during_reset_is_left_out(tmp_path):
 
 
 def test_vin_current_fails_when_the_ramp_never_crosses(tmp_path):
-    circuit, control = vin_currents(tmp_path, [], top_at_a=1.05)
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* test deck\n" + circuit + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert re.search(r"(?m)^ *meas tran crossing_a .*failed!", done.stdout + done.stderr)
-    assert not re.search(r"(?m)^vin_after_a_na\s*=", done.stdout)
+    output = failing_run(tmp_path, *vin_currents(tmp_path, [], top_at_a=1.05))
+    assert re.search(r"(?m)^ *meas tran crossing_a .*failed!", output)
+    assert not re.search(r"(?m)^vin_after_a_na\s*=", output)
 
 
 def test_vin_current_fails_without_the_vin_source(tmp_path):
     circuit, control = vin_currents(tmp_path, [])
-    circuit = circuit.replace("Vin vin 0", "Vsignal vin 0")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* test deck\n" + circuit + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert re.search(r"(?m)^Error", done.stdout + done.stderr)
-    assert not re.search(r"(?m)^vin_before_b_na\s*=", done.stdout)
+    output = failing_run(tmp_path, circuit.replace("Vin vin 0", "Vsignal vin 0"), control)
+    assert re.search(r"(?m)^Error", output)
+    assert not re.search(r"(?m)^vin_before_b_na\s*=", output)
 
 
 # defined state without bias
@@ -211,12 +214,6 @@ def test_offset_is_read_at_the_end_of_each_reset(tmp_path):
     found = ngspice(tmp_path, circuit, control)
     assert (found["offset_b_v"], found["offset_mid_v"], found["offset_a_v"]) == pytest.approx((0.5, 0.6, 0.7), abs=1e-3)
 
-
-def failing_run(tmp_path, circuit, control):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* test deck\n" + circuit + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    return done.stdout + done.stderr
 
 
 def test_open_bias_figures_fail_without_out(tmp_path):
