@@ -41,6 +41,10 @@ $(VENV)/done: pyproject.toml
 test: $(VENV)/done
 	$(VENV)/bin/python -m pytest -q
 
+# derived numbers of the equation layer at every corner
+equations: $(VENV)/done
+	$(VENV)/bin/python -m boats equations
+
 signoff: netlist gds
 	signoff run signoff/vtc.toml
 
@@ -68,4 +72,4 @@ study-pnp: build/netlist/vtc.spice build/gds/vtc.gds benches/pnp_variant.py benc
 clean:
 	rm -rf build
 
-.PHONY: all netlist gds test signoff clean
+.PHONY: all netlist gds test equations signoff clean

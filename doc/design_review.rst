@@ -35,8 +35,9 @@ First review
        loses VCE and the RAMP side saturates at the clamp.
      - Folded cascode of hv-PMOS devices in wells of their own, body on source, gates bootstrapped from E.
      - vce testbench, ``vce_window_min_v``, rows ``pair_vce_in_window`` (corners) and
-       ``pair_vce_in_window_samples``. The delay spread at ss_hot waits for ``vtc:spec:delay_spread`` and the
-       headroom arithmetic for ``boats:equations``.
+       ``pair_vce_in_window_samples``. The equation layer's headroom rows ``fold_at_b``, ``vce_at_a``,
+       ``cascode_drain`` and ``tail_at_a`` at every corner (``make equations``). The delay spread at ss_hot waits
+       for ``vtc:spec:delay_spread``.
    * - 3
      - serious
      - With VIN = A, a reset edge while RAMP is high lets the off HBT's collector float and its VCE peak near 2 V.
@@ -67,7 +68,8 @@ First review
      - serious
      - Without the ramp cascode a long source alone may still meet the 0.1 % row, so the named fault may pass.
      - The equation layer predicts the figure first; the source is never shortened to catch the fault.
-     - ``vtc_faults:ramp_no_cascode`` and ``boats:equations``.
+     - The equation layer's ``no_cascode`` predicts 0.016 % to 0.028 % (``make equations``), so the fault is
+       expected to pass the row; ``vtc_faults:ramp_no_cascode`` waits for its patch.
    * - 8
      - serious
      - A 200-ramp transient-noise testbench at every corner and sample would take several CPU-hours.
@@ -93,7 +95,8 @@ First review
      - With a large I_s and the tail cut to a tenth, E rises above both bases and the pair carries nothing, so the
        fault gives a dead circuit instead of a noise figure.
      - I_s at most 1 uA.
-     - ``vtc_faults:tail_tenth``.
+     - The equation layer's ``tail_tenth_total`` predicts 1.03 mV to 1.59 mV against the 1.0 mV row
+       (``make equations``); ``vtc_faults:tail_tenth`` waits for its patch and the noise testbench.
 
 Second review
 -------------

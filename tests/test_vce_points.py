@@ -1,17 +1,10 @@
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
-TYPICAL = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
-           ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
 
 # hand figures of the bootstrap, from design/vtc.sizes.toml
 UNIT_UA = 5.0                                   # IBIAS into MNB, 4/2 um
@@ -21,41 +14,13 @@ BOOTSTRAP_UA = SOURCE_UA - SINK_UA
 TAIL_UA = 4 * UNIT_UA
 
 
-def run_deck(folder, body, name="deck"):
-    """A deck at tt and 27 C with the kit's .spiceinit beside it; returns name = value pairs."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    header = "".join(f".lib {MODELS / library} {section}\n" for library, section in TYPICAL) + ".temp 27\n"
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n" + header + body + "\n.end\n")
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
-                          timeout=600)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output[-3000:]
-    assert not re.search(r"(?mi)^(error|.*failed!|.*aborted)", output), output[-3000:]
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+.\deE]+)", output)}
-
-
 @pytest.fixture(scope="module")
-def vce_at_tt(tmp_path_factory):
+def vce_at_tt(tmp_path_factory, cell_netlist):
     folder = tmp_path_factory.mktemp("vce")
-
-    # netlist from the schematics
-    # xschem quits without a netlist when $HOME has no .xschem folder, so it gets a home of its own.
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    rcfile = KIT / "libs.tech" / "xschem" / "xschemrc"
-    subprocess.run(["xschem", "--rcfile", str(rcfile), "-n", "-s", "-q", "-x", "--tcl",
-                    "set undo_type memory; set top_is_subckt 1", "-o", str(folder), "-N", "vtc.spice", "vtc.sch"],
-                   cwd=ROOT / "xschem", env=dict(os.environ, HOME=str(home), PDK_ROOT=str(PDK_ROOT)),
-                   check=True, capture_output=True, timeout=300)
-    netlist = folder / "vtc.spice"
-    assert ".subckt vtc_comparator" in netlist.read_text()
 
     # testbench as signoff gets it, with the cells included
     bench = (ROOT / "benches" / "vce.sp").read_text().split("\n", 1)[1]
-    return run_deck(folder / "run", f".include {netlist}\n" + bench.replace(".end\n", "").rstrip(), "vce")
+    return run_deck(folder / "run", f".include {cell_netlist}\n" + bench.replace(".end\n", "").rstrip(), "vce")
 
 
 def test_offset_against_the_bootstrap_current_times_rs(tmp_path, vce_at_tt):

@@ -12,7 +12,7 @@ BOATS (Bipolar-Optimised Analog Timing Sizer) sizes the analog half of a pulse-p
 | Testbenches | `benches/*.sp` (ngspice) | run by `signoff` |
 | Sign-off configuration | `signoff/vtc.toml`, with the locked `signoff/vtc.limits.toml` | `build/signoff/vtc/` |
 
-The circuit, its ports and its figures are described in `doc/vtc.rst`, and the sizing arithmetic in `doc/sizing.rst`.
+The circuit, its ports and its figures are described in `doc/vtc.rst`, the sizing arithmetic in `doc/sizing.rst`, and the equation layer of the sizing tool in `doc/equations.rst`.
 
 ## Tools
 
@@ -30,6 +30,32 @@ On a fresh machine, from the repository's root:
 | `make test` | makes a virtual environment with the test requirements and runs the tests |
 
 `bash .ci/run` does both, prints `signoff/pending`, and fails unless sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
+
+`make equations` prints the equation layer's numbers at every corner, device values from one ngspice run of the kit's devices there, and ends with the limits of the plan:
+
+```
+$ make equations
+...
+Limits
+figure            limit                 corner       value          margin         verdict
+----------------  --------------------  -----------  -------------  -------------  ----------
+window_time       < 250 ns, tdc_range   ss_hot       215.7 ns       34.26 ns       pass
+lead_in           <= 450 ns             ss_hot       278.9 ns       171.1 ns       pass
+total             <= 1 mV               fs           0.4529 mV rms  0.5471 mV rms  pass
+fold_at_b         >= 0.25 V             ss_hot       0.8508 V       0.6008 V       pass
+fold_at_clamp     >= 0.25 V             ss_hot       0.03369 V      -0.2163 V      FAIL
+vce_at_a          <= 1.5 V              ss_cold_3v6  0.724 V        0.776 V        pass
+cascode_drain     >= 0 V                ff_cold      0.3796 V       0.3796 V       pass
+tail_at_a         >= 0.15 V             ss_cold_3v6  0.2906 V       0.1406 V       pass
+ramp_source_at_b  >= 0 V                ss_hot       0.1873 V       0.1873 V       pass
+second_stage      >= 0 V                ss_hot       1.182 V        1.182 V        pass
+tail_tenth_total  > 1 mV to be caught   ss_hot       1.593 mV rms   0.5928 mV rms  caught
+no_cascode        > 0.1 % to be caught  ss_hot       0.0277 %       -0.0723 %      not caught
+
+1 limit(s) failed
+```
+
+It exits with 1 while a limit fails. The failing limit above is listed in `signoff/pending`.
 
 Some runs stay outside CI, because they are studies of corners or models beyond the specification's. Their figures are
 in the documents that name them.
