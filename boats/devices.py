@@ -20,11 +20,10 @@ AC_HIGH_HZ = 2e9
 RAMP_NOISE_HIGH_HZ = 1e9
 
 # figures the deck prints; each must appear once
-FIGURES = ("vgs_bias_v", "vbe_v", "pair_gm_s", "pair_ic_a", "rb_ohm", "replica_vsg_v", "rs_ohm", "fold_current_a",
-           "fold_gm_s", "fold_vdsat_v", "cascode_vsg_v", "cascode_vth_v", "load_ohm", "tail_current_a",
-           "tail_vdsat_v", "reset_level_v", "ramp_low_a", "ramp_mid_a", "ramp_high_a", "bare_low_a", "bare_high_a",
-           "source_gm_s", "source_alone_gm_s", "mos_gm_s", "source_vdsat_v", "ramp_cascode_vdsat_v", "ramp_source_drop_v", "clamp_v", "second_vsg_v",
-           "second_tail_vdsat_v", "half_gm_s", "half_output_v", "half_collector_v", "cap_f", "fold_density", "source_density", "mos_density")
+FIGURES = ("vbe_v", "pair_gm_s", "rb_ohm", "replica_vsg_v", "rs_ohm", "fold_current_a", "fold_gm_s", "cascode_vth_v",
+           "load_ohm", "reset_level_v", "ramp_mid_a", "bare_low_a", "bare_high_a", "source_gm_s",
+           "source_alone_gm_s", "mos_gm_s", "source_vdsat_v", "ramp_cascode_vdsat_v", "clamp_v", "second_vsg_v",
+           "second_tail_vdsat_v", "cap_f", "fold_density", "source_density", "mos_density")
 
 
 class DeviceError(Exception):
@@ -151,7 +150,6 @@ def deck_values(spec: Spec, sizes: dict, corner: Corner, path: str = str(SIZES))
         "bootstrap_current": flow.bootstrap, "half_emitter_current": flow.pair + flow.bootstrap_net,
         # near X at mid-window, where VBE and the bootstrap offset nearly cancel
         "collector_v": mid - 0.1,
-        "tail_drain_v": targets.window_low_v - 0.7,
         "far_pair_ohm": 100 / flow.pair, "far_half_ohm": 100 / (flow.pair + flow.bootstrap_net),
         "second_gate_v": 0.3, "second_tail_drain_v": 1.4,
         "band_low": targets.band_low_hz, "band_high": AC_HIGH_HZ, "ramp_noise_high": RAMP_NOISE_HIGH_HZ,

@@ -44,10 +44,6 @@ Icascode kd 0 {cascode_current}
 Vload ld 0 0.3
 XRL ld 0 0 rppd w={comparator_rl1_w} l={comparator_rl1_l} m=1 b={comparator_rl1_b}
 
-* tail from the bias diode, drain at the emitter for VIN = A
-Vtail td 0 {tail_drain_v}
-XMNT td nb 0 0 sg13_hv_nmos w={comparator_mnt_w} l={comparator_mnt_l} ng=1 m={comparator_mnt_m}
-
 * reset level diode at the reset current
 Ireset vdd rv {reset_current}
 XMNV rv rv 0 0 sg13_hv_nmos w={ramp_mnv_w} l={ramp_mnv_l} ng=1 m={ramp_mnv_m}
@@ -62,22 +58,27 @@ XCF1 pbg vdd cap_cmim w={ramp_cf1_w} l={ramp_cf1_l} m=1
 XRF2 pcr pcg 0 rhigh w={ramp_rf2_w} l={ramp_rf2_l} m=1 b={ramp_rf2_b}
 XCF2 pcg vdd cap_cmim w={ramp_cf2_w} l={ramp_cf2_l} m=1
 
-* ramp source and cascode with RAMP at A, mid-window and B
-XMPS_low sl pbg vdd vdd sg13_hv_pmos w={ramp_mps_w} l={ramp_mps_l} ng=1 m={ramp_mps_m}
-XMPK_low rl pcg sl vdd sg13_hv_pmos w={ramp_mpk_w} l={ramp_mpk_l} ng=1 m={ramp_mpk_m}
-Vramp_low rl 0 {window_low}
+* ramp source and cascode at mid-window, the one copy on the filtered gates as in the cell
 XMPS_mid sm pbg vdd vdd sg13_hv_pmos w={ramp_mps_w} l={ramp_mps_l} ng=1 m={ramp_mps_m}
 XMPK_mid rm pcg sm vdd sg13_hv_pmos w={ramp_mpk_w} l={ramp_mpk_l} ng=1 m={ramp_mpk_m}
 Vramp_mid rm 0 {window_mid}
 Hramp ramp_noise 0 Vramp_mid 1
-XMPS_high sh pbg vdd vdd sg13_hv_pmos w={ramp_mps_w} l={ramp_mps_l} ng=1 m={ramp_mps_m}
-XMPK_high rh pcg sh vdd sg13_hv_pmos w={ramp_mpk_w} l={ramp_mpk_l} ng=1 m={ramp_mpk_m}
-Vramp_high rh 0 {window_high}
 
-* ramp source alone behind a noiseless low-pass, for its own noise
+* noiseless copies of the two gates for every other copy
+* The other copies' gate capacitance would otherwise add to the filters and lower the chain's noise.
 Esource_gate pbge 0 pbg 0 1
 Rsource_gate pbge pbgn 1meg noisy=0
 Csource_gate pbgn 0 1u
+Ecascode_gate pcge 0 pcg 0 1
+Rcascode_gate pcge pcgn 1meg noisy=0
+Ccascode_gate pcgn 0 1u
+
+* ramp source and cascode at B
+XMPS_high sh pbgn vdd vdd sg13_hv_pmos w={ramp_mps_w} l={ramp_mps_l} ng=1 m={ramp_mps_m}
+XMPK_high rh pcgn sh vdd sg13_hv_pmos w={ramp_mpk_w} l={ramp_mpk_l} ng=1 m={ramp_mpk_m}
+Vramp_high rh 0 {window_high}
+
+* ramp source alone, for its own noise
 XMPS_alone sa pbgn vdd vdd sg13_hv_pmos w={ramp_mps_w} l={ramp_mps_l} ng=1 m={ramp_mps_m}
 Vsource_alone sa 0 {window_mid}
 Hsource source_noise 0 Vsource_alone 1
@@ -94,9 +95,9 @@ Vmos_drain md 0 {collector_v}
 Hmos mos_noise 0 Vmos_drain 1
 
 * ramp source without its cascode, RAMP at A and B
-XMPS_bare_low nl pbg vdd vdd sg13_hv_pmos w={ramp_mps_w} l={ramp_mps_l} ng=1 m={ramp_mps_m}
+XMPS_bare_low nl pbgn vdd vdd sg13_hv_pmos w={ramp_mps_w} l={ramp_mps_l} ng=1 m={ramp_mps_m}
 Vbare_low nl 0 {window_low}
-XMPS_bare_high nh pbg vdd vdd sg13_hv_pmos w={ramp_mps_w} l={ramp_mps_l} ng=1 m={ramp_mps_m}
+XMPS_bare_high nh pbgn vdd vdd sg13_hv_pmos w={ramp_mps_w} l={ramp_mps_l} ng=1 m={ramp_mps_m}
 Vbare_high nh 0 {window_high}
 
 * clamp reference follower and junction at the ramp current
@@ -141,25 +142,17 @@ set filetype=ascii
 op
 
 * device voltages
-let vgs_bias_v = v(nb)
 let vbe_v = v(qb) - v(qe)
 let pair_gm_s = @q.xq.qnpn13g2[gm]
-let pair_ic_a = @q.xq.qnpn13g2[ic]
 let rb_ohm = @xq:npn13g2_nx_vbic[rbx] + @xq:npn13g2_nx_vbic[rbi]
 let replica_vsg_v = v(rx) - v(rg)
 let rs_ohm = -0.6 / i(vbootstrap)
 let fold_current_a = i(vfold)
 let fold_gm_s = @n.xmpf.nsg13_hv_pmos[gm]
-let fold_vdsat_v = @n.xmpf.nsg13_hv_pmos[vdss]
-let cascode_vsg_v = v(ks) - v(kd)
 let cascode_vth_v = abs(@n.xmpk.nsg13_hv_pmos[vth])
 let load_ohm = -0.3 / i(vload)
-let tail_current_a = -i(vtail)
-let tail_vdsat_v = @n.xmnt.nsg13_hv_nmos[vdss]
 let reset_level_v = v(rv)
-let ramp_low_a = i(vramp_low)
 let ramp_mid_a = i(vramp_mid)
-let ramp_high_a = i(vramp_high)
 let bare_low_a = i(vbare_low)
 let bare_high_a = i(vbare_high)
 let source_gm_s = @n.xmps_mid.nsg13_hv_pmos[gm]
@@ -167,18 +160,14 @@ let source_alone_gm_s = @n.xmps_alone.nsg13_hv_pmos[gm]
 let mos_gm_s = @n.xmpm.nsg13_hv_pmos[gm]
 let source_vdsat_v = @n.xmps_high.nsg13_hv_pmos[vdss]
 let ramp_cascode_vdsat_v = @n.xmpk_high.nsg13_hv_pmos[vdss]
-let ramp_source_drop_v = v(vdd) - v(sh)
 let clamp_v = v(cl)
 let second_vsg_v = v(t2) - v(sg)
 let second_tail_vdsat_v = @n.xmpt.nsg13_hv_pmos[vdss]
-let half_gm_s = @q.xqh.qnpn13g2[gm]
-let half_output_v = v(ho)
-let half_collector_v = v(hc)
-print vgs_bias_v vbe_v pair_gm_s pair_ic_a rb_ohm replica_vsg_v rs_ohm fold_current_a fold_gm_s fold_vdsat_v
-print cascode_vsg_v cascode_vth_v load_ohm tail_current_a tail_vdsat_v reset_level_v
-print ramp_low_a ramp_mid_a ramp_high_a bare_low_a bare_high_a source_gm_s source_alone_gm_s mos_gm_s
+print vbe_v pair_gm_s rb_ohm replica_vsg_v rs_ohm fold_current_a fold_gm_s
+print cascode_vth_v load_ohm reset_level_v
+print ramp_mid_a bare_low_a bare_high_a source_gm_s source_alone_gm_s mos_gm_s
 print source_vdsat_v ramp_cascode_vdsat_v
-print ramp_source_drop_v clamp_v second_vsg_v second_tail_vdsat_v half_gm_s half_output_v half_collector_v
+print clamp_v second_vsg_v second_tail_vdsat_v
 
 * ramp capacitor and first-stage gain
 ac dec 20 {band_low} {band_high}

@@ -128,6 +128,20 @@ def _table(path: Path, data: dict, key: str) -> dict:
     return table
 
 
+def _tables(path: Path, data: dict, key: str, required: bool) -> list[dict]:
+    tables = data.get(key, [])
+    if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
+        raise SpecError(f"{path}: {key} is not a list of [[{key}]] tables")
+    if required and not tables:
+        raise SpecError(f"{path}: no [[{key}]] tables")
+    return tables
+
+
+def _named(path: Path, table: dict, key: str, index: int) -> tuple[str, str]:
+    name = _text(path, table, "name", f"[[{key}]] {index + 1}")
+    return name, f"[[{key}]] {name}"
+
+
 def read_limits(path: Path) -> tuple[str, tuple[Corner, ...], tuple[Row, ...]]:
     data = _load(path)
 
@@ -137,14 +151,9 @@ def read_limits(path: Path) -> tuple[str, tuple[Corner, ...], tuple[Row, ...]]:
         raise SpecError(f"{path}: kit = {kit!r} is not {KIT}, the only kit this tool sizes for")
 
     # corners
-    corner_tables = data.get("corner")
-    if not isinstance(corner_tables, list) or not corner_tables:
-        raise SpecError(f"{path}: no [[corner]] tables")
     corners = []
-    for index, table in enumerate(corner_tables):
-        where = f"[[corner]] {index + 1}"
-        name = _text(path, table, "name", where)
-        where = f"[[corner]] {name}"
+    for index, table in enumerate(_tables(path, data, "corner", required=True)):
+        name, where = _named(path, table, "corner", index)
         process = _text(path, table, "process", where)
         if process not in ("tt", "ss", "ff", "sf", "fs"):
             raise SpecError(f"{path}: {where} process = {process!r} is not tt, ss, ff, sf or fs")
@@ -160,14 +169,9 @@ def read_limits(path: Path) -> tuple[str, tuple[Corner, ...], tuple[Row, ...]]:
         raise SpecError(f"{path}: a [[corner]] name is used twice")
 
     # rows
-    row_tables = data.get("spec", [])
-    if not isinstance(row_tables, list) or not all(isinstance(table, dict) for table in row_tables):
-        raise SpecError(f"{path}: spec is not a list of [[spec]] tables")
     rows = []
-    for index, table in enumerate(row_tables):
-        where = f"[[spec]] {index + 1}"
-        name = _text(path, table, "name", where)
-        where = f"[[spec]] {name}"
+    for index, table in enumerate(_tables(path, data, "spec", required=False)):
+        name, where = _named(path, table, "spec", index)
         low = _number(path, table, "min", where) if "min" in table else None
         high = _number(path, table, "max", where) if "max" in table else None
         if low is None and high is None:

@@ -95,7 +95,7 @@ First review
      - With a large I_s and the tail cut to a tenth, E rises above both bases and the pair carries nothing, so the
        fault gives a dead circuit instead of a noise figure.
      - I_s at most 1 uA.
-     - The equation layer's ``tail_tenth_total`` predicts 1.03 mV to 1.59 mV against the 1.0 mV row
+     - The equation layer's ``tail_tenth_total`` predicts 1.04 mV to 1.60 mV against the 1.0 mV row
        (``make equations``); ``vtc_faults:tail_tenth`` waits for its patch and the noise testbench.
 
 Second review

@@ -80,10 +80,10 @@ slope               5.18     4.64     5.87     4.71     5.76     4.75
 window_time         193.1    215.7    170.3    212.4    173.7    210.7
 lead_in             258.8    278.9    237.4    276.8    240.0    265.7
 ktc                 0.045    0.047    0.042    0.043    0.048    0.038
-ramp                0.402    0.386    0.408    0.395    0.410    0.351
+ramp                0.444    0.422    0.456    0.431    0.460    0.387
 comparator          0.186    0.212    0.150    0.185    0.186    0.143
-total               0.445    0.443    0.437    0.438    0.453    0.381
-tail_tenth_total    1.39     1.59     1.12     1.39     1.38     1.03
+total               0.484    0.475    0.482    0.471    0.498    0.415
+tail_tenth_total    1.40     1.60     1.14     1.40     1.40     1.04
 no_cascode (%)      0.020    0.028    0.016    0.020    0.020    0.016
 fold_at_b           1.28     0.85     1.73     1.36     1.21     1.61
 fold_at_clamp       0.46     0.03     0.89     0.54     0.38     0.54
@@ -109,7 +109,7 @@ The layer predicts whether two faults of the plan can be caught (design review, 
 ==================  =========================================================  ===================================
 Fault               Prediction                                                 Outcome
 ==================  =========================================================  ===================================
-tail_tenth          total 1.03 mV to 1.59 mV against the 1.0 mV row, because   caught at every corner; closest at
+tail_tenth          total 1.04 mV to 1.60 mV against the 1.0 mV row, because   caught at every corner; closest at
                     the folding sources and loads refer to the input through   ss_cold_3v6
                     a pair gm that falls tenfold
 ramp_no_cascode     0.016 % to 0.028 % against the 0.1 % row, with the source  not caught; the fault stays a listed
@@ -134,7 +134,7 @@ Figure               Tolerance   Measured    Test
 slope                5 %         +0.9 %      cell ramp
 supply current       10 %        -4.6 %      cell operating point
 kT/C                 5 %         -0.4 %      switch and capacitor
-ramp source noise    15 %        -5.8 %      cell .noise
+ramp source noise    15 %        +4.2 %      cell .noise
 comparator noise     15 %        +0.7 %      cell .noise
 ===================  ==========  ==========  ===========
 

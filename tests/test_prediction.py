@@ -78,7 +78,7 @@ def test_ktc_against_the_reset_switch(layer, cell):
 
 
 def test_ramp_source_noise_against_the_cell(layer, cell):
-    # measured -5.8 %
+    # measured +4.2 %
     assert math.sqrt(layer[1]["ramp"]) == pytest.approx(cell["ramp_v"], rel=0.15)
 
 

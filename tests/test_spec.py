@@ -164,10 +164,16 @@ def test_row_without_bounds(tmp_path):
     assert "input_noise" in message
 
 
-# A single-bracket [spec] for [[spec]] is an easy slip. The corner tables are guarded
-# against it, but the rows are not, so it ends in a TypeError instead of a SpecError.
+# A single-bracket [spec] for [[spec]] is an easy slip, which TOML reads as one table.
 def test_spec_rows_as_one_table(tmp_path):
     limits = copy(tmp_path, LIMITS)
     limits.write_text(limits.read_text().split("[[spec]]")[0] + '[spec]\nname = "a"\nfigure = "a.b"\nmax = 1\n')
     with pytest.raises(SpecError, match=r"\[\[spec\]\]"):
+        spec.read_spec(limits, TARGETS)
+
+
+def test_corners_as_numbers(tmp_path):
+    limits = copy(tmp_path, LIMITS)
+    limits.write_text("corner = [1, 2]\n" + limits.read_text().replace("[[corner]]", "[[unused]]"))
+    with pytest.raises(SpecError, match=r"corner is not a list of \[\[corner\]\] tables"):
         spec.read_spec(limits, TARGETS)

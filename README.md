@@ -41,7 +41,7 @@ figure            limit                 corner       value          margin      
 ----------------  --------------------  -----------  -------------  -------------  ----------
 window_time       < 250 ns, tdc_range   ss_hot       215.7 ns       34.26 ns       pass
 lead_in           <= 450 ns             ss_hot       278.9 ns       171.1 ns       pass
-total             <= 1 mV               fs           0.4529 mV rms  0.5471 mV rms  pass
+total             <= 1 mV               fs           0.4982 mV rms  0.5018 mV rms  pass
 fold_at_b         >= 0.25 V             ss_hot       0.8508 V       0.6008 V       pass
 fold_at_clamp     >= 0.25 V             ss_hot       0.03369 V      -0.2163 V      FAIL
 vce_at_a          <= 1.5 V              ss_cold_3v6  0.724 V        0.776 V        pass
@@ -49,7 +49,7 @@ cascode_drain     >= 0 V                ff_cold      0.3796 V       0.3796 V    
 tail_at_a         >= 0.15 V             ss_cold_3v6  0.2906 V       0.1406 V       pass
 ramp_source_at_b  >= 0 V                ss_hot       0.1873 V       0.1873 V       pass
 second_stage      >= 0 V                ss_hot       1.182 V        1.182 V        pass
-tail_tenth_total  > 1 mV to be caught   ss_hot       1.593 mV rms   0.5928 mV rms  caught
+tail_tenth_total  > 1 mV to be caught   ss_hot       1.602 mV rms   0.6021 mV rms  caught
 no_cascode        > 0.1 % to be caught  ss_hot       0.0277 %       -0.0723 %      not caught
 
 1 limit(s) failed
