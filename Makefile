@@ -5,14 +5,17 @@ export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 PYTHON ?= python3
+VENV := .venv
 
 all: netlist gds
 
 # netlists from the schematics
 netlist: build/netlist/vtc.spice
 
+# sizes stamped into the schematics first
 # xschem quits without a netlist when $HOME has no .xschem folder
-build/netlist/vtc.spice: $(SCHEMATICS) Makefile
+build/netlist/vtc.spice: $(SCHEMATICS) design/vtc.sizes.toml $(VENV)/done Makefile
+	$(VENV)/bin/python -m boats apply
 	mkdir -p $(HOME)/.xschem build/netlist
 	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o ../build/netlist -N vtc.spice vtc.sch
@@ -29,7 +32,6 @@ build/gds/vtc.gds: boats/layout/vtc.py design/vtc.sizes.toml
 # tests run in a virtual environment of their own
 # The package's requirements are read from pyproject.toml and installed alone, since building the package
 # itself would fetch setuptools and wheel, which the project does not import.
-VENV := .venv
 REQUIREMENTS = $(shell $(PYTHON) -c "import shlex, tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
     print(' '.join(map(shlex.quote, p['dependencies'] + p['optional-dependencies']['test'])))")
 
@@ -41,9 +43,19 @@ $(VENV)/done: pyproject.toml
 test: $(VENV)/done
 	$(VENV)/bin/python -m pytest -q
 
+# starting sizes from the equation layer, into the sizes file
+start: $(VENV)/done
+	$(VENV)/bin/python -m boats start
+
 # derived numbers of the equation layer at every corner
 equations: $(VENV)/done
 	$(VENV)/bin/python -m boats equations
+
+# batch runner against one ngspice process per candidate, on the cores this make may use
+bench-runner: $(VENV)/done build/netlist/vtc.spice
+	$(VENV)/bin/python -m boats.ngspice build/netlist/vtc.spice
+
+.PHONY: bench-runner
 
 signoff: netlist gds
 	signoff run signoff/vtc.toml
@@ -72,4 +84,4 @@ study-pnp: build/netlist/vtc.spice build/gds/vtc.gds benches/pnp_variant.py benc
 clean:
 	rm -rf build
 
-.PHONY: all netlist gds test equations signoff clean
+.PHONY: all netlist gds test start equations signoff clean

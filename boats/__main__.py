@@ -5,8 +5,11 @@ import math
 import sys
 from pathlib import Path
 
-from boats import devices, equations
+from boats import apply, devices, equations, judge, start
 from boats.devices import DeviceError
+from boats.judge import JudgeError
+from boats.schematic import SchematicError
+from boats.start import StartError
 from boats.spec import LIMITS, TARGETS, SpecError, read_spec
 
 # display unit, scale and whether the value is a power to be shown as its root
@@ -101,6 +104,49 @@ def equations_command(arguments: argparse.Namespace) -> int:
     return 1 if failed else 0
 
 
+def judge_command(arguments: argparse.Namespace) -> int:
+    judgement = judge.judge_files(arguments.figures, arguments.limits, arguments.rows)
+
+    # one line for each row
+    rows = [["row", "figure", "limit", "worst", "value", "margin", "verdict"]]
+    for result in judgement.results:
+        value = "-" if result.value is None else f"{result.value:.6g} {result.unit}".rstrip()
+        margin = "-" if result.margin is None else f"{result.margin:.4g} {result.unit}".rstrip()
+        verdict = result.verdict + (" (stretch)" if result.stretch else "")
+        rows.append([result.name, result.figure, result.limit, result.where or "-", value, margin, verdict])
+    print(table(rows))
+
+    # reasons and summary
+    missing = [result for result in judgement.results if result.reason]
+    if missing:
+        print()
+        for result in missing:
+            print(f"{result.name}: {result.reason}")
+    failing = judgement.failing
+    print(f"\n{len(failing)} gating row(s) failed or missing" if failing else "\nevery gating row met")
+    return 1 if failing else 0
+
+
+def start_command(arguments: argparse.Namespace) -> int:
+    spec = read_spec(arguments.limits, arguments.targets)
+    rules = start.read_rules(arguments.targets)
+    sizes = devices.read_sizes(arguments.sizes)
+    job = start.Start(spec, rules, sizes, lambda trial: start.measure(spec, trial))
+    job.run()
+    print("\n".join(job.log))
+    output = arguments.output or arguments.sizes
+    start.write(arguments.sizes, output, job.sizes, job.notes,
+                "Starting sizes of the voltage-to-time cell, written by python3 -m boats start from the equation layer.")
+    print(f"written to {output}")
+    return 0
+
+
+def apply_command(arguments: argparse.Namespace) -> int:
+    made = apply.apply(arguments.sizes, tuple(arguments.schematics))
+    print("\n".join(made) or "the schematics already hold these sizes")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m boats")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -110,10 +156,26 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--sizes", type=Path, default=devices.SIZES)
     command.add_argument("--corner", help="comma-separated corners, all by default")
     command.add_argument("--keep", type=Path, help="folder for the device runs, kept afterwards")
+    command.set_defaults(run=equations_command)
+    command = commands.add_parser("judge", help="judge per-corner figures against the specification rows")
+    command.add_argument("figures", type=Path, help="CSV of corner,sample,at,figure,value records")
+    command.add_argument("--limits", type=Path, default=LIMITS)
+    command.add_argument("--rows", type=Path, default=judge.ROWS, help="project file whose [[spec]] rows are added")
+    command.set_defaults(run=judge_command)
+    command = commands.add_parser("start", help="starting sizes from the equation layer")
+    command.add_argument("--limits", type=Path, default=LIMITS)
+    command.add_argument("--targets", type=Path, default=TARGETS)
+    command.add_argument("--sizes", type=Path, default=devices.SIZES, help="sizes whose undecided devices are kept")
+    command.add_argument("--output", type=Path, help="file to write, the sizes file by default")
+    command.set_defaults(run=start_command)
+    command = commands.add_parser("apply", help="stamp the sizes file into the schematics")
+    command.add_argument("--sizes", type=Path, default=apply.SIZES)
+    command.add_argument("schematics", type=Path, nargs="*", default=list(apply.SCHEMATICS))
+    command.set_defaults(run=apply_command)
     arguments = parser.parse_args(argv)
     try:
-        return equations_command(arguments)
-    except (SpecError, DeviceError, ValueError) as error:
+        return arguments.run(arguments)
+    except (SpecError, DeviceError, JudgeError, SchematicError, StartError, ValueError) as error:
         print(f"boats: {error}", file=sys.stderr)
         return 2
 

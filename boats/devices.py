@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from boats.ngspice import corner_libraries as _libraries
 from boats.spec import Corner, Spec, SpecError
 
 DECK = Path(__file__).with_name("devices.sp")
@@ -129,15 +130,6 @@ def currents(sizes: dict, bias: float, path: str = str(SIZES)) -> Currents:
                     second_pair=second_tail / 2, branches=branches)
 
 
-def _libraries(corner: Corner) -> list[str]:
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    diode = {"ss": "dio_ss", "ff": "dio_ff"}.get(corner.process, "dio_tt")
-    sections = [("cornerMOSlv.lib", f"mos_{corner.process}"), ("cornerMOShv.lib", f"mos_{corner.process}"),
-                ("cornerRES.lib", f"res_{corner.res}"), ("cornerCAP.lib", f"cap_{corner.cap}"),
-                ("cornerHBT.lib", f"hbt_{corner.hbt}"), ("cornerDIO.lib", diode)]
-    return [f".lib {models / library} {section}" for library, section in sections]
-
-
 def deck_values(spec: Spec, sizes: dict, corner: Corner, path: str = str(SIZES)) -> dict[str, str]:
     targets = spec.targets
     flow = currents(sizes, targets.bias_a, path)
@@ -149,7 +141,7 @@ def deck_values(spec: Spec, sizes: dict, corner: Corner, path: str = str(SIZES))
         "reset_current": flow.reset, "ramp_current": flow.ramp, "second_pair_current": flow.second_pair,
         "bootstrap_current": flow.bootstrap, "half_emitter_current": flow.pair + flow.bootstrap_net,
         # near X at mid-window, where VBE and the bootstrap offset nearly cancel
-        "collector_v": mid - 0.1,
+        "collector_v": mid - 0.1, "emitter_guess_v": mid - 0.8,
         "far_pair_ohm": 100 / flow.pair, "far_half_ohm": 100 / (flow.pair + flow.bootstrap_net),
         "second_gate_v": 0.3, "second_tail_drain_v": 1.4,
         "band_low": targets.band_low_hz, "band_high": AC_HIGH_HZ, "ramp_noise_high": RAMP_NOISE_HIGH_HZ,

@@ -124,6 +124,10 @@ Vhalf_base hb 0 dc {window_mid} ac 1
 XQH hc hb he 0 npn13G2 Nx={comparator_q1_nx}
 Rhalf_emitter he far {far_half_ohm}
 Chalf_emitter he 0 1
+
+* Both emitters start one VBE below their bases. From 0 V the operating point of some sizes ends in nan at ff_cold,
+* since the HBT's self-heating node runs away while the emitters swing up from the far supply.
+.nodeset v(qe)={emitter_guess_v} v(he)={emitter_guess_v}
 Ihalf_bootstrap vdd hx {bootstrap_current}
 XRSH hx he he rppd w={comparator_rs_w} l={comparator_rs_l} m=1 b={comparator_rs_b}
 XMPRH hg hg hx hx sg13_hv_pmos w={comparator_mpr_w} l={comparator_mpr_l} ng=1 m={comparator_mpr_m}

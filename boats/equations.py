@@ -23,6 +23,7 @@ V_DD, V_BE, I_s, R_s = sp.symbols("V_DD V_BE I_s R_s", positive=True)
 V_SG, V_th, V_clamp, V_floor = sp.symbols("V_SG V_th V_clamp V_floor", positive=True)
 I_fold, V_dsat, V_dsat2, V_SG2 = sp.symbols("I_fold V_dsat V_dsat2 V_SG2", positive=True)
 delta, x = sp.symbols("delta x", positive=True)
+I_limit = sp.symbols("I_limit", positive=True)
 
 
 @dataclass(frozen=True)
@@ -51,6 +52,7 @@ def _relations() -> dict[str, Relation]:
         Relation("capacitor_least", kT / v_share ** 2, "F", "ramp capacitor whose kT/C fills its share"),
         Relation("current_least", C * s, "A", "ramp current at the least capacitor and the slowest slope"),
         Relation("capacitor_area", C / c_area, "m^2", "cap_cmim area at the kit's density"),
+        Relation("reset_fall", (I_limit - I) / C, "V/s", "RAMP's fall in reset, the limit's current less the source's"),
 
         # ramp source, Naraghi (4.10): current noise integrated from reset to the crossing
         Relation("ramp_kernel", sp.sin(sp.pi * f * T_r) ** 2 / (sp.pi * f * C) ** 2, "s^2/F^2",

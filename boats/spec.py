@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +10,8 @@ KIT = "ihp-sg13g2"
 LIMITS = Path("signoff") / "vtc.limits.toml"
 TARGETS = Path("design") / "vtc.targets.toml"
 CORNER_MODELS = ("res", "cap", "hbt")
+ROW_KEYS = {"name", "figure", "min", "max", "unit", "about", "cell", "stretch", "at", "corners", "reason", "samples",
+            "statistic", "out_of_reach"}
 
 
 class SpecError(Exception):
@@ -36,6 +39,7 @@ class Row:
     samples: int
     corners: tuple[str, ...]
     stretch: bool
+    at: tuple[tuple[str, tuple[float, ...]], ...] = ()
 
 
 @dataclass(frozen=True)
@@ -142,6 +146,54 @@ def _named(path: Path, table: dict, key: str, index: int) -> tuple[str, str]:
     return name, f"[[{key}]] {name}"
 
 
+# at conditions, a number or a list of numbers for each key
+def _at(path: Path, table: dict, where: str) -> tuple[tuple[str, tuple[float, ...]], ...]:
+    at = table.get("at", {})
+    if not isinstance(at, dict):
+        raise SpecError(f"{path}: {where} at = {at!r} is not a table such as {{ vdd = 3.3 }}")
+    conditions = []
+    for key, values in at.items():
+        if not re.fullmatch(r"[A-Za-z_]\w*", key):
+            raise SpecError(f"{path}: {where} at key {key!r} is not a name")
+        values = values if isinstance(values, list) else [values]
+        if not values or not all(not isinstance(value, bool) and isinstance(value, (int, float))
+                                 and math.isfinite(value) for value in values):
+            raise SpecError(f"{path}: {where} at.{key} = {at[key]!r} is not a finite number or a list of them")
+        conditions.append((key, tuple(float(value) for value in values)))
+    return tuple(conditions)
+
+
+def _rows(path: Path, data: dict, names: list[str]) -> tuple[Row, ...]:
+    rows = []
+    for index, table in enumerate(_tables(path, data, "spec", required=False)):
+        name, where = _named(path, table, "spec", index)
+
+        # a misspelt key such as sample = 30 would otherwise leave a row unsampled
+        unknown = sorted(set(table) - ROW_KEYS)
+        if unknown:
+            raise SpecError(f"{path}: {where} has unknown key {unknown[0]!r}")
+        low = _number(path, table, "min", where) if "min" in table else None
+        high = _number(path, table, "max", where) if "max" in table else None
+        if low is None and high is None:
+            raise SpecError(f"{path}: {where} has neither min nor max")
+        samples = table.get("samples", 0)
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
+            raise SpecError(f"{path}: {where} samples = {samples!r} is not a count")
+        row_corners = table.get("corners", [])
+        if not isinstance(row_corners, list) or not all(isinstance(item, str) for item in row_corners):
+            raise SpecError(f"{path}: {where} corners = {row_corners!r} is not a list of names")
+        for item in row_corners:
+            if item not in names:
+                raise SpecError(f"{path}: {where} corners names unknown corner {item!r}")
+        at = _at(path, table, where)
+        stretch = table.get("stretch", False)
+        if not isinstance(stretch, bool):
+            raise SpecError(f"{path}: {where} stretch = {stretch!r} is not true or false")
+        rows.append(Row(name, _text(path, table, "figure", where), low, high, table.get("unit", ""), samples,
+                        tuple(row_corners), stretch, at))
+    return tuple(rows)
+
+
 def read_limits(path: Path) -> tuple[str, tuple[Corner, ...], tuple[Row, ...]]:
     data = _load(path)
 
@@ -168,29 +220,7 @@ def read_limits(path: Path) -> tuple[str, tuple[Corner, ...], tuple[Row, ...]]:
     if len(set(names)) != len(names):
         raise SpecError(f"{path}: a [[corner]] name is used twice")
 
-    # rows
-    rows = []
-    for index, table in enumerate(_tables(path, data, "spec", required=False)):
-        name, where = _named(path, table, "spec", index)
-        low = _number(path, table, "min", where) if "min" in table else None
-        high = _number(path, table, "max", where) if "max" in table else None
-        if low is None and high is None:
-            raise SpecError(f"{path}: {where} has neither min nor max")
-        samples = table.get("samples", 0)
-        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
-            raise SpecError(f"{path}: {where} samples = {samples!r} is not a count")
-        row_corners = table.get("corners", [])
-        if not isinstance(row_corners, list) or not all(isinstance(item, str) for item in row_corners):
-            raise SpecError(f"{path}: {where} corners = {row_corners!r} is not a list of names")
-        for item in row_corners:
-            if item not in names:
-                raise SpecError(f"{path}: {where} corners names unknown corner {item!r}")
-        stretch = table.get("stretch", False)
-        if not isinstance(stretch, bool):
-            raise SpecError(f"{path}: {where} stretch = {stretch!r} is not true or false")
-        rows.append(Row(name, _text(path, table, "figure", where), low, high, table.get("unit", ""), samples,
-                        tuple(row_corners), stretch))
-    return kit, tuple(corners), tuple(rows)
+    return kit, tuple(corners), _rows(path, data, names)
 
 
 def read_targets(path: Path) -> Targets:
@@ -239,3 +269,9 @@ def read_targets(path: Path) -> Targets:
 def read_spec(limits: Path | str = LIMITS, targets: Path | str = TARGETS) -> Spec:
     kit, corners, rows = read_limits(Path(limits))
     return Spec(kit, corners, rows, read_targets(Path(targets)), str(limits))
+
+
+def read_rows(path: Path | str, corners: tuple[Corner, ...]) -> tuple[Row, ...]:
+    """The [[spec]] rows of a project file, which includes the limits file and names no kit or corners."""
+    path = Path(path)
+    return _rows(path, _load(path), [corner.name for corner in corners])

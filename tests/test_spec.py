@@ -177,3 +177,74 @@ def test_corners_as_numbers(tmp_path):
     limits.write_text("corner = [1, 2]\n" + limits.read_text().replace("[[corner]]", "[[unused]]"))
     with pytest.raises(SpecError, match=r"corner is not a list of \[\[corner\]\] tables"):
         spec.read_spec(limits, TARGETS)
+
+
+# at conditions
+def test_at_read():
+    rows = spec.read_spec(LIMITS, TARGETS)
+    assert rows.row("supply_current").at == (("vdd", (3.3,)),)
+    assert rows.row("hbt_vce").at == ()
+
+
+def test_at_lists(tmp_path):
+    row = read(tmp_path, limits=("at = { vdd = 3.3 }", "at = { vdd = [3.0, 3.6], temp = -40 }")).row("supply_current")
+    assert row.at == (("vdd", (3.0, 3.6)), ("temp", (-40.0,)))
+
+
+@pytest.mark.parametrize("at, key", [
+    ('at = "vdd=3.3"', "at"),
+    ("at = [3.3]", "at"),
+    ('at = { vdd = "high" }', "at.vdd"),
+    ("at = { vdd = true }", "at.vdd"),
+    ("at = { vdd = nan }", "at.vdd"),
+    ("at = { vdd = [] }", "at.vdd"),
+    ('at = { vdd = [3.0, "3.6"] }', "at.vdd"),
+    ('at = { "v dd" = 3.3 }', "v dd"),
+])
+def test_garbled_at(tmp_path, at, key):
+    message = refused(tmp_path, limits=("at = { vdd = 3.3 }", at))
+    assert key in message
+    assert "supply_current" in message
+
+
+# rows of the project file
+PROJECT = ROOT / "signoff" / "vtc.toml"
+
+
+def test_read_rows():
+    corners = spec.read_spec(LIMITS, TARGETS).corners
+    rows = {row.name: row for row in spec.read_rows(PROJECT, corners)}
+    assert "pair_vce_in_window" in rows
+    assert "hbt_vce" not in rows
+    assert rows["pair_vce_in_window"].low == 0.4
+    assert rows["supply_current_corners"].at == (("vdd", (3.3,)),)
+    assert rows["out_toggles_samples"].samples == 30
+
+
+def test_read_rows_without_rows(tmp_path):
+    path = tmp_path / "bare.toml"
+    path.write_text('include = "signoff/vtc.limits.toml"\n')
+    assert spec.read_rows(path, spec.read_spec(LIMITS, TARGETS).corners) == ()
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("min = 0.4\n", "", "pair_vce_in_window"),
+    ("at = { vdd = 3.3 }", "at = { vdd = 3.3v }", "bad TOML"),
+    ("at = { vdd = 3.3 }", 'at = { vdd = "3.3" }', "at.vdd"),
+    ('figure = "vce.open_out_v"', 'figure = "vce.open_out_v"\ncorners = ["nowhere"]', "nowhere"),
+    ("samples = 30", "samples = 3.5", "samples"),
+    ("samples = 30", "sample = 30", "unknown key 'sample'"),
+])
+def test_read_rows_refuses(tmp_path, old, new, key):
+    path = copy(tmp_path, PROJECT, old, new)
+    with pytest.raises(SpecError) as caught:
+        spec.read_rows(path, spec.read_spec(LIMITS, TARGETS).corners)
+    message = str(caught.value)
+    assert message.startswith(f"{path}: ")
+    assert key in message
+    assert "\n" not in message
+
+
+def test_read_rows_missing_file(tmp_path):
+    with pytest.raises(SpecError, match="file not found"):
+        spec.read_rows(tmp_path / "absent.toml", spec.read_spec(LIMITS, TARGETS).corners)
