@@ -57,6 +57,12 @@ bench-runner: $(VENV)/done build/netlist/vtc.spice
 
 .PHONY: bench-runner
 
+# transient-noise check of the noise figure, a static record and 200 ramps at tt on the schematic
+characterise: $(VENV)/done build/netlist/vtc.spice
+	$(VENV)/bin/python -m boats.jitter --netlist build/netlist/vtc.spice --ramps 200 --out build/jitter
+
+.PHONY: characterise
+
 signoff: netlist gds
 	signoff run signoff/vtc.toml
 

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 import sympy as sp
 
 from boats.devices import Currents, Measured
+from boats.noise import integrate
 from boats.spec import Corner, Spec
 
 BOLTZMANN = 1.380649e-23
@@ -111,21 +112,6 @@ def value(name: str, bindings: dict) -> float:
     if number.imag or not math.isfinite(number.real):
         raise ValueError(f"relation {name} has no finite value at {bindings}")
     return number.real
-
-
-def integrate(points: list[tuple[float, float]], low: float, high: float) -> float:
-    """Trapezoid on a log-spaced table; the table must span [low, high]."""
-    if not points or points[0][0] > low * (1 + 1e-9) or points[-1][0] < high * (1 - 1e-9):
-        raise ValueError(f"table spans {points[0][0]:.3g} Hz to {points[-1][0]:.3g} Hz, not {low:.3g} to {high:.3g}")
-    inside = [(frequency, level) for frequency, level in points if low <= frequency <= high]
-    ends = []
-    for edge in (low, high):
-        for (f0, y0), (f1, y1) in zip(points, points[1:]):
-            if f0 <= edge <= f1:
-                ends.append((edge, y0 + (y1 - y0) * (edge - f0) / (f1 - f0)))
-                break
-    table = sorted(set([ends[0]] + inside + [ends[1]]))
-    return math.fsum((f1 - f0) * (y0 + y1) / 2 for (f0, y0), (f1, y1) in zip(table, table[1:]))
 
 
 @dataclass

@@ -74,12 +74,17 @@ First review
      - serious
      - A 200-ramp transient-noise testbench at every corner and sample would take several CPU-hours.
      - Jitter leaves the sign-off testbenches; CI time is measured at each landing.
-     - ``doc/ci_time.rst``; the jitter testbench waits for ``vtc_benches:jitter``.
+     - ``doc/ci_time.rst``. The transient-noise testbench (``doc/jitter.rst``) runs 50 ramps at tt in the tests and
+       200 in ``make characterise``, outside sign-off.
    * - 9
      - serious
      - With the pair's offset of several millivolts, ``.noise`` at VIN = RAMP reads a railed comparator.
      - Per sample, VIN is searched to null the first stage, and its output noise is referred by its gain.
-     - the noise testbench, pending as ``vtc:spec:input_noise``.
+     - the noise testbench (``doc/noise.rst``), rows ``input_noise`` and ``input_noise_corners``. Each sample's
+       null is found at A, mid-window and B before ``.noise``, and ``offset_low_mv`` and its fellows give the
+       offset found. On the schematic every corner and sample converges, worst 0.478 mV; on the extracted netlist
+       19 of 30 samples do not converge, since signoff renames the HBTs' thermal nodes, and
+       ``vtc:spec:input_noise`` stays open with a ``tool:`` reason.
    * - 10
      - minor
      - The RAMP side's base current after the crossing lowers the slope inside the window if VIN sits mid-window.
@@ -96,7 +101,9 @@ First review
        fault gives a dead circuit instead of a noise figure.
      - I_s at most 1 uA.
      - The equation layer's ``tail_tenth_total`` predicts 1.04 mV to 1.60 mV against the 1.0 mV row
-       (``make equations``); ``vtc_faults:tail_tenth`` waits for its patch and the noise testbench.
+       (``make equations``). With ``tests/faults/tail_tenth.patch`` the noise testbench gives 1.04 mV at ff_cold to
+       2.23 mV at ss_hot on the schematic, so the pair still carries current and the row fails. On the extracted
+       netlist the row cannot be judged clean, so ``vtc_faults:tail_tenth`` stays open.
 
 Second review
 -------------

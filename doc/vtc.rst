@@ -44,6 +44,10 @@ The first stage is an npn13G2 pair on a 20 uA tail with a folded cascode whose g
 that the collectors sit about 0.6 V above E over the whole window. Its outputs, near 0.3 V, drive a PMOS pair with
 a mirror load, then a common-source stage and two inverters.
 
+The noise testbench measures the input-referred noise at the crossing at A, mid-window and B, which the row
+``input_noise`` holds at 1.0 mV. On the schematic the worst over the corners and the 30 samples is 0.478 mV, most
+of it from the ramp source at B. ``doc/noise.rst`` gives the method and the figures.
+
 Without bias
 ------------
 

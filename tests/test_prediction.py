@@ -5,7 +5,7 @@ import pytest
 
 from boats import devices, equations
 from boats.spec import read_spec
-from conftest import run_deck
+from conftest import run_deck, run_noise_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "prediction"
@@ -57,6 +57,13 @@ def cell(tmp_path_factory, cell_netlist):
     return found
 
 
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory, cell_netlist):
+    code, figures, error = run_noise_bench(tmp_path_factory.mktemp("noise"), cell_netlist)
+    assert code == 0, error
+    return figures
+
+
 # Each tolerance is tight enough that a factor of 2 in a noise power (1.41 in rms) fails. The errors measured on
 # the landed cell are in the comments.
 
@@ -85,6 +92,20 @@ def test_ramp_source_noise_against_the_cell(layer, cell):
 def test_comparator_noise_against_the_cell(layer, cell):
     # measured +0.7 %
     assert math.sqrt(layer[1]["comparator"]) == pytest.approx(cell["comparator_v"], rel=0.15)
+
+
+def test_comparator_noise_against_the_noise_testbench(layer, bench):
+    # measured +0.7 %
+    # The layer's comparator at mid-window, 2 (2 kT/g_m + 4 kT r_b) with the folding sources and loads over the
+    # half circuit's bandwidth, against the testbench's comp at 1.6 V.
+    assert math.sqrt(layer[1]["comparator"]) * 1e3 == pytest.approx(bench["comp_mid_mv"], rel=0.15)
+
+
+def test_ramp_and_total_against_the_noise_testbench(layer, bench):
+    # measured +4.4 % and +4.1 %
+    # the layer integrates the ramp source from the reset level to B, as the testbench does at 2.1 V
+    assert math.sqrt(layer[1]["ramp"]) * 1e3 == pytest.approx(bench["ramp_high_mv"], rel=0.15)
+    assert layer[1]["total"] * 1e3 == pytest.approx(bench["total_mv"], rel=0.15)
 
 
 def test_white_ramp_integral_gives_the_thesis_relation():
