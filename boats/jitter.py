@@ -13,7 +13,7 @@ from itertools import product
 from pathlib import Path
 
 from boats import noise
-from boats.ngspice import ERROR, KIT, corner_libraries, environment, pdk_root
+from boats.ngspice import ERROR, KIT, corner_libraries, environment, joined, pdk_root
 from boats.spec import LIMITS, TARGETS, SpecError, read_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -290,13 +290,8 @@ def sources(comparator: Source, ramp: Source, step: float, stop: float, generato
 
 def compose(bench: str, corner, netlist: Path, values: dict[str, float], lines: list[str]) -> str:
     """A deck of the bench at a corner, its parameters set to values, with lines added before .control."""
-    joined: list[str] = []
-    for line in bench.split("\n"):
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    if not joined or not joined[0].startswith("*"):
+    lines_joined = joined(bench)
+    if not lines_joined or not lines_joined[0].startswith("*"):
         raise JitterError("the bench has no title line")
     values = {name.lower(): value for name, value in values.items()}
     declared = set()
@@ -306,14 +301,14 @@ def compose(bench: str, corner, netlist: Path, values: dict[str, float], lines: 
         declared.add(name)
         return f"{match.group(1)}={values[name]:.12g}" if name in values else match.group(0)
 
-    body = [ASSIGNMENT.sub(assigned, line) if line.lower().startswith(".param") else line for line in joined[1:]]
+    body = [ASSIGNMENT.sub(assigned, line) if line.lower().startswith(".param") else line for line in lines_joined[1:]]
     unknown = sorted(set(values) - declared)
     if unknown:
         raise JitterError(f"the bench declares no parameter {unknown[0]}")
     control = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), None)
     if control is None:
         raise JitterError("the bench has no .control block")
-    head = [joined[0], *corner_libraries(corner), f".temp {corner.temp:g}", f".include {netlist.resolve()}"]
+    head = [lines_joined[0], *corner_libraries(corner), f".temp {corner.temp:g}", f".include {netlist.resolve()}"]
     return "\n".join(head + body[:control] + lines + body[control:]) + "\n"
 
 

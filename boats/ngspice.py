@@ -102,7 +102,7 @@ def spice_number(text: str) -> float:
     return float(match.group(1)) * scale
 
 
-def _joined(text: str) -> list[str]:
+def joined(text: str) -> list[str]:
     lines: list[str] = []
     for line in text.split("\n"):
         if line.startswith("+") and lines:
@@ -113,7 +113,7 @@ def _joined(text: str) -> list[str]:
 
 
 def parametrise(netlist: str) -> Cell:
-    lines = _joined(netlist)
+    lines = joined(netlist)
     defaults: dict[str, float] = {}
     for block, prefix in BLOCKS:
         starts = [index for index, line in enumerate(lines)
@@ -161,7 +161,7 @@ def parametrise(netlist: str) -> Cell:
 
 
 def read_bench(text: str, figures: tuple[str, ...] | None = None) -> Bench:
-    lines = [line.rstrip() for line in _joined(text)]
+    lines = [line.rstrip() for line in joined(text)]
     title = lines[0].lstrip("* ").strip() if lines and lines[0].startswith("*") else "bench"
     starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
