@@ -2,26 +2,34 @@ CI time
 =======
 
 CI must finish within 60 minutes on 2 cores. The table gives ``bash .ci/run`` on a clean clone with an empty HOME
-on this project's build machine, held to two of its cores with ``taskset -c 0,1``, at the landing of the equation
-layer. The landing before it, without the equation layer's tests and faults, took 20 min 36 s on two cores and
-6 min 42 s on all eight.
+on this project's build machine, held to two of its cores with ``taskset -c 0,1``, at the landing of the noise
+testbench (commit 3ed4675). The landing of the equation layer took 23 min 9 s on two cores, and the one before it
+20 min 36 s.
 
 ===================================  ====================
 Step                                 2 cores
 ===================================  ====================
-Netlist and GDS                      5 s
-Tests, virtual environment included  1 min 29 s
-Sign-off: DRC                        30 s
+Netlist and GDS                      27 s
+Tests, virtual environment included  5 min 2 s
+Sign-off: DRC                        29 s
 Sign-off: LVS and extraction         4 s
-Sign-off: testbenches                20 min 52 s
-Sign-off: planted faults             41 s
-Whole run                            23 min 9 s
+Sign-off: testbenches                39 min 2 s
+Sign-off: planted faults             1 min 10 s
+Whole run                            45 min 42 s
 ===================================  ====================
 
-The testbenches are 144 runs of ngspice: ramp and vce at the six corners and over 30 mismatch samples at tt, vce
-again over 30 samples at ss_cold_3v6, and supply at the six corners at 3.3 V, at each corner's own supply, and over
-the 30 samples. They take about 40 CPU-minutes, so two cores give the 20 minutes above. The vce testbench holds
-reltol at 1e-4 and runs its first transient to 10 us, which makes it the longest. The noise and delay testbenches
-still to come will add about as much again. The two planted faults of the equation layer each rerun the prediction
-test in a copy of the project, about 13 s each and once more on the clean copy, and the faults of the cell to come
-will take a few minutes each, which leaves the budget with room.
+The testbenches are 180 runs of ngspice: ramp and vce at the six corners and over 30 mismatch samples at tt, vce
+again over 30 samples at ss_cold_3v6, supply at the six corners at 3.3 V, at each corner's own supply and over the
+30 samples, and noise at the six corners and over the 30 samples. The noise testbench adds about 18 minutes on two
+cores. Each of its runs holds three power-up transients and some twenty operating points, and a run whose
+operating point fails stops only at the end of its control block. The tests grew by the noise testbench on the
+schematic (twice, in the prediction test and the search test) and the 50 transient-noise ramps, which take about
+two minutes of the five. The two planted faults of the equation layer now rerun the prediction test with its noise
+testbench, about 20 s each and once more on the clean copy.
+
+The tail-tenth fault runs with ``--release`` alone. Its two runs of the input_noise row over 30 samples, on the
+copy with the fault and on the clean copy, took about 25 minutes on eight cores while other jobs shared them, and
+the row cannot pass clean on the extracted netlist yet (``doc/noise.rst``). The delay and start-up testbenches
+still to come will add to the testbenches' time, which leaves about 14 minutes of the budget.
+
+On all eight cores less two, ``taskset -c 2-7``, the same run at commit 2d6e0f0 took 18 min 35 s.

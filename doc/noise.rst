@@ -83,14 +83,15 @@ six corners                0.478 mV        fs, at B
 At tt on the schematic the comparator gives 0.181 mV, the ramp source 0.425 mV and kT/C 0.045 mV at B, for a total
 of 0.465 mV. The ramp source dominates at B, where it has integrated longest, and the comparator at A.
 
-On the extracted netlist the operating points of 19 of the 30 samples and of fs and ss_cold_3v6 do not converge in
-``signoff sim signoff/vtc.toml noise``. The HBT model heats itself, and Newton's first steps from the nets' nodesets
-heat the HBTs to nan unless their thermal nodes start at ambient. The testbench sets those nodes by their schematic
-names, ``xdut.xcomp.xq1.t`` and the like. On the extracted netlist signoff rewrites these names as nets,
-``xdut.xcomp_xq1_t``, while ngspice names the nodes ``xdut.xcomp_xq1.t``. The nodeset is therefore lost there, and
-the row stays open with a ``tool:`` reason in ``signoff/pending``. The runs that converge give 0.452 mV at tt and at
-most 0.463 mV over 11 samples. ngspice's transient fallback for a failing operating point is switched off, since it
-runs for minutes and can end on a false point with milliamperes in RAMP.
+On the extracted netlist the operating points of 20 of the 30 samples and of fs, sf and ss_hot do not converge
+in the sign-off run of ``.ci/run`` at commit 2d6e0f0. The HBT model heats itself, and Newton's first steps from the
+nets' nodesets heat the HBTs to nan unless their thermal nodes start at ambient. The testbench sets those nodes by
+their schematic names, ``xdut.xcomp.xq1.t`` and the like. On the extracted netlist signoff rewrites these names as
+nets, ``xdut.xcomp_xq1_t``, while ngspice names the nodes ``xdut.xcomp_xq1.t``. The nodeset is therefore lost
+there, and the rows stay open with a ``tool:`` reason in ``signoff/pending``. In the same run the 10 samples that
+converge give at most 0.463 mV, and tt, ff_cold and ss_cold_3v6 give 0.452 mV, 0.454 mV and 0.388 mV. ngspice's
+transient fallback for a failing operating point is switched off, since it runs for minutes and can end on a false
+point with milliamperes in RAMP.
 
 Checks against a second calculation
 -----------------------------------
