@@ -27,9 +27,9 @@ schematic (twice, in the prediction test and the search test) and the 50 transie
 two minutes of the five. The two planted faults of the equation layer now rerun the prediction test with its noise
 testbench, about 20 s each and once more on the clean copy.
 
-The tail-tenth fault runs with ``--release`` alone. Its two runs of the input_noise row over 30 samples, on the
-copy with the fault and on the clean copy, took about 25 minutes on eight cores while other jobs shared them, and
-the row cannot pass clean on the extracted netlist yet (``doc/noise.rst``). The delay and start-up testbenches
+The tail-tenth fault runs with ``--release`` alone. It runs the input_noise row over 30 samples twice, on the
+copy with the fault and on the clean copy. The first of these took 17 min 45 s on eight cores shared with other
+jobs, and the row cannot pass clean on the extracted netlist yet (``doc/noise.rst``). The delay and start-up testbenches
 still to come will add to the testbenches' time, which leaves about 14 minutes of the budget.
 
 On all eight cores less two, ``taskset -c 2-7``, the same run at commit 2d6e0f0 took 18 min 35 s.

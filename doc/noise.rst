@@ -116,7 +116,8 @@ to 1.60 mV.
 
 The entry runs only with ``signoff run --release``. Sign-off judges a fault against the row passing without it,
 and on the extracted netlist ``input_noise`` does not pass clean until its operating points converge, so CI could
-not judge the fault, while its two runs of 30 samples would take most of CI's hour on two cores. The fault stays
+not judge the fault. Its run of the row on the copy with the fault alone took 17 min 45 s on eight cores, and the
+clean copy runs the row once more. The fault stays
 open in ``signoff/pending`` with its figures.
 
 The transient-noise testbench of ``doc/jitter.rst`` checks the total a second way. Its 200 ramps at tt give 0.497
