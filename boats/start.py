@@ -119,18 +119,23 @@ class Start:
         self.sizes = self.trial(changes)
         self.notes.update(note)
 
+    def search(self, grid: tuple, changes: Callable, holds: Callable[[CornerNumbers], bool],
+               current: float) -> tuple[float, Evaluation]:
+        """Least point of the grid whose changes hold at every corner, searched from the current size."""
+        def passes(point):
+            return all(holds(numbers) for _, numbers in self.numbers(self.trial(changes(point))).values())
+
+        point = grid[least(grid, passes, nearest(grid, current))]
+        return point, self.numbers(self.trial(changes(point)))
+
     def capacitor(self) -> None:
         share = self.spec.targets.ktc_share_v
 
         def changes(side):
             return {("vtc_ramp", "CR", "w"): side, ("vtc_ramp", "CR", "l"): side}
 
-        def passes(side):
-            evaluation = self.numbers(self.trial(changes(side)))
-            return all(math.sqrt(numbers["ktc"]) <= share for _, numbers in evaluation.values())
-
-        side = CAPACITOR_SIDES[least(CAPACITOR_SIDES, passes, nearest(CAPACITOR_SIDES, self.sizes["vtc_ramp"]["CR"]["w"]))]
-        evaluation = self.numbers(self.trial(changes(side)))
+        side, evaluation = self.search(CAPACITOR_SIDES, changes, lambda numbers: math.sqrt(numbers["ktc"]) <= share,
+                                       self.sizes["vtc_ramp"]["CR"]["w"])
         corner, worst = _worst(evaluation, lambda _, numbers: math.sqrt(numbers["ktc"]), greatest=True)
         capacitance = evaluation[corner][0]["cap_f"]
         self.settle(changes(side), {("vtc_ramp", "CR"): (
@@ -144,12 +149,8 @@ class Start:
         def changes(count):
             return {("vtc_ramp", "MPS", "m"): count, ("vtc_ramp", "MPK", "m"): count}
 
-        def passes(count):
-            evaluation = self.numbers(self.trial(changes(count)))
-            return all(numbers["slope"] >= slope_min for _, numbers in evaluation.values())
-
-        count = UNIT_COUNTS[least(UNIT_COUNTS, passes, nearest(UNIT_COUNTS, self.sizes["vtc_ramp"]["MPS"]["m"]))]
-        evaluation = self.numbers(self.trial(changes(count)))
+        count, evaluation = self.search(UNIT_COUNTS, changes, lambda numbers: numbers["slope"] >= slope_min,
+                                        self.sizes["vtc_ramp"]["MPS"]["m"])
         corner, slowest = _worst(evaluation, lambda _, numbers: numbers["slope"], greatest=False)
         self.settle(changes(count), {
             ("vtc_ramp", "MPS"): (f"ramp source, {count} units of MPR: least count whose slope I/C reaches "
@@ -200,19 +201,16 @@ class Start:
         def changes(length):
             return {("vtc_ramp", device, "l"): length for device in ("MPS", "MPR", "MPD")}
 
-        def passes(length):
-            evaluation = self.numbers(self.trial(changes(length)))
-            return all(math.sqrt(numbers["ramp"]) <= share for _, numbers in evaluation.values())
-
-        length = SOURCE_LENGTHS[least(SOURCE_LENGTHS, passes, nearest(SOURCE_LENGTHS, self.sizes["vtc_ramp"]["MPS"]["l"]))]
-        evaluation = self.numbers(self.trial(changes(length)))
+        length, evaluation = self.search(SOURCE_LENGTHS, changes, lambda numbers: math.sqrt(numbers["ramp"]) <= share,
+                                         self.sizes["vtc_ramp"]["MPS"]["l"])
         corner, worst = _worst(evaluation, lambda _, numbers: math.sqrt(numbers["ramp"]), greatest=True)
         room_corner, room = _worst(evaluation, lambda _, numbers: numbers["ramp_source_at_b"], greatest=False)
         if room < 0:
             raise StartError(f"ramp source length {length:g} um meets the noise share but leaves {room:.3f} V "
                              f"at RAMP = B at {room_corner}")
         note = (f"least length whose ramp noise meets the {share * 1e3:g} mV share at every corner, "
-                f"{worst * 1e3:.3f} mV at {corner}; {room:.3f} V left to source and cascode at RAMP = B at {room_corner}")
+                f"{worst * 1e3:.3f} mV at {corner}; {room:.3f} V left to source and cascode at RAMP = B "
+                f"at {room_corner}")
         self.settle(changes(length), {("vtc_ramp", "MPS"): self.notes.get(("vtc_ramp", "MPS"), "ramp source") +
                                       f"; {length:g} um long, the " + note,
                                       ("vtc_ramp", "MPR"): f"ramp reference diode at 5 uA, as long as the source",
