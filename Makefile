@@ -51,6 +51,12 @@ start: $(VENV)/done
 equations: $(VENV)/done
 	$(VENV)/bin/python -m boats equations
 
+# sizing by simulation, 200 trials each of TPE, random search and NSGA-II; report and front in build/optimise
+optimise: $(VENV)/done build/netlist/vtc.spice
+	$(VENV)/bin/python -m boats optimise --trials 200
+
+.PHONY: optimise
+
 # batch runner against one ngspice process per candidate, on the cores this make may use
 bench-runner: $(VENV)/done build/netlist/vtc.spice
 	$(VENV)/bin/python -m boats.ngspice build/netlist/vtc.spice

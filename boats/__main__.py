@@ -5,9 +5,11 @@ import math
 import sys
 from pathlib import Path
 
-from boats import apply, devices, equations, judge, start
+from boats import apply, devices, equations, judge, optimise, start
 from boats.devices import DeviceError
 from boats.judge import JudgeError
+from boats.ngspice import RunnerError
+from boats.optimise import OptimiseError
 from boats.schematic import SchematicError
 from boats.start import StartError
 from boats.spec import LIMITS, TARGETS, SpecError, read_spec
@@ -172,10 +174,26 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--sizes", type=Path, default=apply.SIZES)
     command.add_argument("schematics", type=Path, nargs="*", default=list(apply.SCHEMATICS))
     command.set_defaults(run=apply_command)
+    command = commands.add_parser("optimise", help="size the cell by simulation, from the equation layer's bounds")
+    command.add_argument("--trials", type=int, default=200, help="trials of each method")
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--method", default=",".join(optimise.METHODS), help="comma-separated methods")
+    command.add_argument("--corner", default=",".join(optimise.CORNERS), help="comma-separated corners")
+    command.add_argument("--workers", type=int, default=0, help="ngspice processes at once, the cores by default")
+    command.add_argument("--population", type=int, default=20, help="population of NSGA-II")
+    command.add_argument("--output", type=Path, default=Path("build") / "optimise")
+    command.add_argument("--netlist", type=Path, default=Path("build") / "netlist" / "vtc.spice")
+    command.add_argument("--sizes", type=Path, default=devices.SIZES)
+    command.add_argument("--targets", type=Path, default=TARGETS)
+    command.add_argument("--limits", type=Path, default=LIMITS)
+    command.add_argument("--rows", type=Path, default=judge.ROWS, help="project file whose [[spec]] rows are added")
+    command.add_argument("--dry-run", action="store_true", help="report, and leave the sizes file as it is")
+    command.set_defaults(run=optimise.command)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (SpecError, DeviceError, JudgeError, SchematicError, StartError, ValueError) as error:
+    except (SpecError, DeviceError, JudgeError, SchematicError, StartError, OptimiseError, RunnerError,
+            ValueError) as error:
         print(f"boats: {error}", file=sys.stderr)
         return 2
 

@@ -11,7 +11,7 @@ import sys
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from boats.spec import Corner, SpecError, read_spec
@@ -35,7 +35,8 @@ GUARD_CANDIDATE_S = 600
 # lines of ngspice output that make a candidate's figures worthless
 ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|failed!|no such command|aborted|timestep too small|is not available|"
                    r"undefined parameter|unable to|not found|cannot|can't find|singular matrix|interrupted|"
-                   r"too (few|many) parameters|unknown (parameter|device|model|subckt)|, ignored")
+                   r"too (few|many) parameters|unknown (parameter|device|model|subckt)|, ignored|"
+                   r"no such file or directory")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ASSIGNMENT = re.compile(r"(?<=\s)([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
 
@@ -59,6 +60,7 @@ class Bench:
     control: tuple[str, ...]
     parameters: dict[str, float | None]
     figures: tuple[str, ...]
+    altered: tuple[str, ...] = ()
 
 
 @dataclass(frozen=True)
@@ -67,6 +69,7 @@ class Result:
     index: int
     figures: dict[str, float] = field(default_factory=dict)
     reason: str = ""
+    folder: Path | None = None
 
     @property
     def passed(self) -> bool:
@@ -170,9 +173,16 @@ def read_bench(text: str, figures: tuple[str, ...] | None = None) -> Bench:
                           f"and {len(ends)} .endc")
     control = tuple(line.strip() for line in lines[starts[0] + 1:ends[0]]
                     if line.strip() and not line.strip().startswith("*"))
+    altered = []
     for line in control:
-        if line.split()[0].lower() in ("quit", "exit", "reset", "alterparam", "source", "run"):
+        word = line.split()[0].lower()
+        if word in ("quit", "exit", "source", "run", "cd"):
             raise RunnerError(f"bench {title!r}: control line {line!r} would upset the runner's loop")
+        if word == "alterparam":
+            match = re.fullmatch(r"alterparam\s+([A-Za-z_]\w*)\s*=\s*\S+", line, re.I)
+            if not match:
+                raise RunnerError(f"bench {title!r}: control line {line!r} is not alterparam NAME=VALUE")
+            altered.append(match.group(1).lower())
 
     # The corner sets vdd, and the last .param of a name wins, so the bench's own default is taken out.
     deck = []
@@ -204,7 +214,14 @@ def read_bench(text: str, figures: tuple[str, ...] | None = None) -> Bench:
         figures = tuple(dict.fromkeys(found))
     if not figures:
         raise RunnerError(f"bench {title!r}: prints no figure")
-    return Bench(title, tuple(deck), control, parameters, tuple(name.lower() for name in figures))
+    for name in altered:
+        if name not in parameters:
+            raise RunnerError(f"bench {title!r}: alterparam {name} is no parameter of the bench's own")
+        if parameters[name] is None:
+            raise RunnerError(f"bench {title!r}: the default of {name}, which the bench alters, is no number to "
+                              "return to")
+    return Bench(title, tuple(deck), control, parameters, tuple(name.lower() for name in figures),
+                 tuple(dict.fromkeys(altered)))
 
 
 def _check(candidates: list[dict[str, float]], cell: Cell, bench: Bench) -> None:
@@ -229,10 +246,16 @@ def _assigned(lines: list[str], values: dict[str, float]) -> list[str]:
     return [ASSIGNMENT.sub(value, line) if line.lower().startswith(".param") else line for line in lines]
 
 
+def candidate_folder(index: int) -> str:
+    return f"candidate_{index:04d}"
+
+
 def deck(bench: Bench, cell: Cell, corner: Corner, candidates: list[tuple[int, dict[str, float]]]) -> str:
-    # alterparam holds until it is given again, so every candidate sets each name that any candidate here changes
+    # alterparam holds until it is given again, so every candidate sets each name that any candidate here changes,
+    # and each name that the bench's own control lines change
     defaults = {**cell.defaults, **bench.parameters}
-    touched = list(dict.fromkeys(name.lower() for _, candidate in candidates for name in candidate))
+    touched = list(dict.fromkeys([name.lower() for _, candidate in candidates for name in candidate] +
+                                 list(bench.altered)))
     settings = [{name: {key.lower(): value for key, value in candidate.items()}.get(name, defaults[name])
                  for name in touched} for _, candidate in candidates]
 
@@ -248,7 +271,9 @@ def deck(bench: Bench, cell: Cell, corner: Corner, candidates: list[tuple[int, d
         if order:
             lines += [f"alterparam {name}={value:.12g}" for name, value in values.items()]
             lines.append("reset")
-        lines += [*bench.control, "destroy all", f"echo {MARK} end {index}"]
+        # files that the bench writes land in the candidate's own folder
+        lines += [f"cd {candidate_folder(index)}", *bench.control, "destroy all", "cd ..",
+                  f"echo {MARK} end {index}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -257,13 +282,14 @@ def _figures(lines: list[str], figures: tuple[str, ...]) -> tuple[dict[str, floa
     errors = [line.strip() for line in lines if ERROR.search(line)]
     if errors:
         return {}, f"ngspice: {errors[0][:200]}"
+    # a bench may print other values many times, but each figure once
     printed: dict[str, str] = {}
     for line in lines:
         match = VALUE.match(line)
         if not match:
             continue
         name = match.group(1).lower()
-        if name in printed:
+        if name in printed and name in figures:
             return {}, f"{name} printed twice"
         printed[name] = match.group(2)
     found = {}
@@ -344,6 +370,8 @@ def _process(bench: Bench, cell: Cell, corner: Corner, candidates: list[dict[str
         work = folder / f"{corner.name}_{pending[0]:04d}"
         work.mkdir(parents=True, exist_ok=True)
         shutil.copy(init, work / ".spiceinit")
+        for index in pending:
+            (work / candidate_folder(index)).mkdir(exist_ok=True)
         (work / "deck.sp").write_text(deck(bench, cell, corner, [(index, candidates[index]) for index in pending]))
         limit = guard_s if guard_s is not None else GUARD_START_S + GUARD_CANDIDATE_S * len(pending)
 
@@ -365,7 +393,8 @@ def _process(bench: Bench, cell: Cell, corner: Corner, candidates: list[dict[str
                 stop = f"time-out after {limit:g} s"
         output = (work / "ngspice.log").read_text(errors="replace")
         done, pending = parse(output, pending, bench.figures, corner.name, stop)
-        results.update(done)
+        results.update({index: replace(result, folder=work / candidate_folder(index))
+                        for index, result in done.items()})
     return {index: results[index] for index in indices}
 
 
@@ -453,6 +482,8 @@ def _parse_seconds(cell: Cell, corner: Corner, candidates: list[dict[str, float]
     bench = read_bench(text)
     folder.mkdir(parents=True)
     shutil.copy(pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    for index in range(len(candidates)):
+        (folder / candidate_folder(index)).mkdir()
     (folder / "deck.sp").write_text(deck(bench, cell, corner, list(enumerate(candidates))))
 
     # ngspice ends with exit code 1 when a batch runs no analysis, so the markers and figures are counted instead

@@ -121,22 +121,24 @@ def read_spectrum(path: Path) -> tuple[tuple[float, float], ...]:
     return tuple(rows)
 
 
+def read_crossing(folder: Path, index: int) -> Crossing:
+    values = read_values(folder / f"noise_{index}", LEVEL_KEYS)
+    where = folder / f"noise_{index}"
+    if abs(values["offset"]) > OFFSET_MAX_V:
+        raise NoiseError(f"{where}: the null lies {values['offset'] * 1e3:.3g} mV from the level, beyond the "
+                         f"search's {OFFSET_MAX_V * 1e3:g} mV")
+    if abs(values["residual"]) > RESIDUAL_MAX_V:
+        raise NoiseError(f"{where}: the first stage is {values['residual']:.3g} V off its null")
+    for key in ("gain", "current", "capacitance"):
+        if not values[key] > 0:
+            raise NoiseError(f"{where}: {key} = {values[key]:g} is not above zero")
+    return Crossing(**values, comparator=read_spectrum(folder / f"comparator_{index}"),
+                    ramp=read_spectrum(folder / f"ramp_{index}"))
+
+
 def read_crossings(folder: Path) -> tuple[float, list[Crossing]]:
     reset_level = read_values(folder / "noise_reset", ("reset_level",))["reset_level"]
-    crossings = []
-    for index in range(1, 4):
-        values = read_values(folder / f"noise_{index}", LEVEL_KEYS)
-        where = folder / f"noise_{index}"
-        if abs(values["offset"]) > OFFSET_MAX_V:
-            raise NoiseError(f"{where}: the null lies {values['offset'] * 1e3:.3g} mV from the level, beyond the "
-                             f"search's {OFFSET_MAX_V * 1e3:g} mV")
-        if abs(values["residual"]) > RESIDUAL_MAX_V:
-            raise NoiseError(f"{where}: the first stage is {values['residual']:.3g} V off its null")
-        for key in ("gain", "current", "capacitance"):
-            if not values[key] > 0:
-                raise NoiseError(f"{where}: {key} = {values[key]:g} is not above zero")
-        crossings.append(Crossing(**values, comparator=read_spectrum(folder / f"comparator_{index}"),
-                                  ramp=read_spectrum(folder / f"ramp_{index}")))
+    crossings = [read_crossing(folder, index) for index in range(1, 4)]
     crossings.sort(key=lambda crossing: crossing.level)
     if not reset_level < crossings[0].level:
         raise NoiseError(f"{folder}: reset level {reset_level:g} V is not below the lowest crossing")

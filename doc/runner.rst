@@ -4,7 +4,8 @@ Batch runner
 The batch runner simulates many candidate sizings of the voltage-to-time cell with few ngspice processes. Each
 process takes one corner. It loads the corner's model sections and the cell once and then runs the candidates in
 turn. For each candidate it sets the sizes with ``alterparam``, rebuilds the circuit with ``reset``, runs the
-testbench's control lines and prints the figures between two marker lines. The runner is ``boats/ngspice.py``.
+testbench's control lines in a folder of the candidate's own and prints the figures between two marker lines. The
+runner is ``boats/ngspice.py``.
 
 Running candidates
 ------------------
@@ -27,7 +28,8 @@ Argument            Meaning
 ==================  ================================================================================================
 
 The results form a dictionary keyed by corner name and candidate index, ordered by corner and then by index. Each
-result holds the figures and a reason, which is empty when the candidate passed.
+result holds the figures, a reason, which is empty when the candidate passed, and the candidate's folder. When no
+``folder`` is given, the run folders are removed as ``run`` returns, and the result's folder no longer exists.
 
 Sizes as parameters
 -------------------
@@ -57,8 +59,22 @@ Testbench and deck
 A testbench has the repository's bench form. It holds plain ngspice deck lines and one ``.control`` block,
 instantiates the cell as ``xdut``, feeds it from ``{vdd}`` and prints its figures as ``name = value``. The figures
 that each candidate must print are the names of the block's ``meas`` lines and the single names on its ``print``
-lines. A control block that holds ``quit``, ``exit``, ``reset``, ``alterparam``, ``source`` or ``run`` is refused,
-since each of these would break the loop.
+lines. A measure inside a loop is printed many times, so a testbench that has one names its figures through the
+``figures`` argument and leaves that measure out.
+
+The control block may change a parameter of the testbench's own ``.param`` lines with ``alterparam NAME=VALUE`` and
+rebuild the circuit with ``reset``. The parameter's default must be a number, since the runner sets it back before
+the next candidate. The runner refuses the testbench, naming the parameter or quoting the line, for any of these.
+
+=====================================================  =================================================================
+Control line                                           Why it is refused
+=====================================================  =================================================================
+``alterparam`` of a cell parameter or an unknown name  the name is not one of the testbench's own parameters
+``alterparam`` of a parameter set by an expression     there is no number to set it back to
+``alterparam`` in another form than ``NAME=VALUE``     the runner cannot tell which parameter it changes, as when the
+                                                       line names a subcircuit
+``quit``, ``exit``, ``source``, ``run`` or ``cd``      it would break the loop
+=====================================================  =================================================================
 
 The runner writes one deck for each process, in this order.
 
@@ -73,15 +89,31 @@ testbench           the testbench's deck lines without its own ``vdd``
 control             ``set num_threads=1`` and ``set numdgt=10``, then each candidate in turn
 ==================  ================================================================================================
 
-Each candidate in the control block is an ``echo`` of its begin marker, its ``alterparam`` lines and ``reset``, the
-testbench's control lines, ``destroy all`` and an ``echo`` of its end marker. The first candidate has neither
-``alterparam`` nor ``reset``, since its values are already the defaults. A value set by ``alterparam`` holds until it
-is set again, so each candidate sets every parameter that any candidate of the process changes, to its own value or
-to the default. ngspice takes the last ``.param`` of a name, so the runner removes ``vdd`` from the testbench's
-``.param`` lines and the corner's supply holds.
+Each candidate in the control block has these lines, in this order.
+
+==================  ================================================================================================
+Lines               Content
+==================  ================================================================================================
+begin marker        ``echo @@boats begin INDEX``
+restore             ``alterparam`` for each parameter that a candidate of the process sets or the testbench alters,
+                    then ``reset``
+folder              ``cd candidate_NNNN``, into the candidate's folder
+testbench           the testbench's control lines
+cleanup             ``destroy all`` and ``cd ..``
+end marker          ``echo @@boats end INDEX``
+==================  ================================================================================================
+
+The first candidate has no restore lines, since its values are already the defaults. A value set by ``alterparam``
+holds until it is set again, so each later candidate sets every such parameter to its own value or to the default.
+A value that the testbench's control lines set therefore never reaches the next candidate. ngspice takes the last
+``.param`` of a name, so the runner removes ``vdd`` from the testbench's ``.param`` lines and the corner's supply
+holds.
 
 Each process runs in a folder of its own, named after the corner and its first candidate, such as ``ss_hot_0008``.
-The folder holds the deck, the kit's ``.spiceinit`` and the log ``ngspice.log``. ngspice runs with ``PDK_ROOT``
+The folder holds the deck, the kit's ``.spiceinit``, the log ``ngspice.log`` and one folder for each candidate,
+named after its index, such as ``candidate_0008``. Files that the testbench's control lines write, such as the output
+of ``wrdata``, land in the candidate's folder, and a relative path in a control line starts there. A candidate that
+runs again after a crash has its folder in the fresh process's folder. ngspice runs with ``PDK_ROOT``
 (``/opt/pdk`` unless set) and ``PDK=ihp-sg13g2``, under ``stdbuf -oL`` with its error output in the same log. Without
 ``stdbuf``, messages on the error output land out of order against the markers.
 
@@ -99,7 +131,7 @@ Case                                                        Reason
 ==========================================================  =======================================================
 an ngspice error between the candidate's markers, such as   the first error line
 a failed measure or an operating point that fails
-a figure printed twice                                      ``NAME printed twice``
+a figure printed twice, while other names may repeat        ``NAME printed twice``
 a figure missing                                            ``no NAME printed``
 a value that is not a finite number                         ``NAME = VALUE is not finite`` or ``is not a number``
 an error before the first candidate, such as a deck line    the error line, for every candidate of the process

@@ -7,7 +7,13 @@ from pathlib import Path
 
 import pytest
 
+from boats.spec import read_spec
+
 ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "design" / "vtc.sizes.toml"
+TARGETS = ROOT / "design" / "vtc.targets.toml"
+LIMITS = ROOT / "signoff" / "vtc.limits.toml"
+ROWS = ROOT / "signoff" / "vtc.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
@@ -29,6 +35,11 @@ def run_deck(folder, body, name="deck"):
     assert done.returncode == 0, output[-3000:]
     assert not re.search(r"(?mi)^(error|.*failed!|.*aborted)", output), output[-3000:]
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+.\deE]+)", output)}
+
+
+@pytest.fixture(scope="session")
+def spec():
+    return read_spec(LIMITS, TARGETS)
 
 
 @pytest.fixture(scope="session")

@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 import pya
+import pytest
 
 from boats.layout import vtc
 
@@ -107,3 +108,11 @@ def test_generator_refuses_a_source_array_it_cannot_draw(tmp_path):
     assert run.returncode != 0
     assert not gds.exists()
     assert "source array" in run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("count", [2, 3])
+def test_generator_refuses_more_than_one_emitter(tmp_path, count):
+    run, gds = generate(tmp_path, set_size(SIZES.read_text(), "vtc_comparator", "Q1", "nx", count))
+    assert run.returncode != 0
+    assert not gds.exists()
+    assert f"Q1 is drawn with one emitter, not nx = {count}" in run.stdout + run.stderr

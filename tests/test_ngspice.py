@@ -83,6 +83,30 @@ def test_a_bench_without_a_control_block_fails(spec, cell, tmp_path):
         ngspice.run(text, cell, [{}], [spec.corner("tt")], tmp_path)
 
 
+def altered_bench(*lines, default="1"):
+    text = (CASES / "amplitude.sp").read_text().replace(".param amplitude=1", f".param amplitude={default}")
+    return text.replace("set num_threads=1\n", "set num_threads=1\n" + "".join(f"{line}\n" for line in lines))
+
+
+def test_a_bench_may_alter_its_own_parameter():
+    bench = ngspice.read_bench(altered_bench("alterparam amplitude=2", "reset"))
+    assert bench.altered == ("amplitude",)
+    assert "alterparam amplitude=2" in bench.control
+
+
+@pytest.mark.parametrize("line, default, message", [
+    ("alterparam nosuch=2", "1", "alterparam nosuch is no parameter"),
+    ("alterparam ramp_mps_l=5u", "1", "alterparam ramp_mps_l is no parameter"),
+    ("alterparam amplitude=2", "{2/2}", "the default of amplitude, which the bench alters"),
+    ("alterparam amplitude", "1", "'alterparam amplitude' is not alterparam NAME=VALUE"),
+    ("alterparam xdut amplitude=2", "1", "'alterparam xdut amplitude=2' is not alterparam NAME=VALUE"),
+    ("cd waves", "1", "'cd waves' would upset the runner's loop"),
+])
+def test_a_control_line_that_would_upset_the_loop_fails(line, default, message):
+    with pytest.raises(RunnerError, match=re.escape(message)):
+        ngspice.read_bench(altered_bench(line, default=default))
+
+
 # runs
 
 def test_a_batch_candidate_agrees_with_its_deck_run_alone(spec, cell, tmp_path):
@@ -136,6 +160,21 @@ def test_a_crash_fails_its_candidate_and_the_rest_run_again(spec, cell, tmp_path
     assert sorted(path.name for path in tmp_path.iterdir()) == ["tt_0000", "tt_0002"]
 
 
+def test_each_candidate_runs_in_its_own_folder(spec, cell, tmp_path):
+    text = (CASES / "amplitude.sp").read_text().replace("print supply_v\n", "print supply_v\nwrdata wave v(b)\n")
+    results = ngspice.run(text, cell, [{"amplitude": 1.0}, {"amplitude": 1.5}, {"amplitude": 2.0}],
+                          [spec.corner("tt")], tmp_path, workers=WORKERS, chunk=3,
+                          program=str(CASES / "crashing_ngspice"))
+    assert results[("tt", 0)].folder == tmp_path / "tt_0000" / "candidate_0000"
+    assert results[("tt", 1)].folder == tmp_path / "tt_0000" / "candidate_0001"
+    assert results[("tt", 2)].folder == tmp_path / "tt_0002" / "candidate_0002"
+    assert all(result.folder.is_dir() for result in results.values())
+
+    # what the bench writes stays with its candidate
+    assert (results[("tt", 0)].folder / "wave").is_file() and (results[("tt", 2)].folder / "wave").is_file()
+    assert not (results[("tt", 1)].folder / "wave").exists() and not (tmp_path / "tt_0000" / "wave").exists()
+
+
 def test_a_missing_simulator_fails(spec, cell, tmp_path):
     with pytest.raises(RunnerError, match="nokit-ngspice is not on PATH"):
         amplitude_run(spec, cell, tmp_path, program="nokit-ngspice")
@@ -156,6 +195,45 @@ def test_results_come_in_the_candidates_order(spec, cell, tmp_path):
     for (corner, index), result in results.items():
         assert result.figures["peak_v"] == pytest.approx(amplitudes[index], rel=1e-3)
         assert result.figures["supply_v"] == pytest.approx(spec.corner(corner).vdd)
+
+
+# deck
+
+@pytest.fixture(scope="module")
+def small_cell():
+    return ngspice.parametrise((CASES / "small_cell.spice").read_text())
+
+
+def candidate_lines(text, index):
+    lines = text.split("\n")
+    return lines[lines.index(f"echo @@boats begin {index}") + 1:lines.index(f"echo @@boats end {index}")]
+
+
+@pytest.mark.parametrize("second, value", [({}, "1"), ({"amplitude": 1.5}, "1.5")])
+def test_the_second_candidate_undoes_the_bench_alterparam(spec, small_cell, second, value):
+    bench = ngspice.read_bench(altered_bench("alterparam amplitude=2", "reset"))
+    text = ngspice.deck(bench, small_cell, spec.corner("tt"), [(0, {}), (1, second)])
+    assert candidate_lines(text, 1)[:2] == [f"alterparam amplitude={value}", "reset"]
+    assert not candidate_lines(text, 0)[0].startswith("alterparam")
+
+
+def test_the_bench_alterparam_does_not_reach_the_next_candidate(spec, cell, tmp_path):
+    text = altered_bench().replace("print supply_v\n", "print supply_v\nalterparam amplitude=3\nreset\n")
+    results = ngspice.run(text, cell, [{}, {}], [spec.corner("tt")], tmp_path, workers=WORKERS, chunk=2)
+    assert results[("tt", 1)].figures["peak_v"] == pytest.approx(1.0, rel=1e-3), results
+
+
+def test_a_parameter_that_nothing_changes_is_not_set_again(spec, small_cell):
+    bench = ngspice.read_bench(altered_bench())
+    text = ngspice.deck(bench, small_cell, spec.corner("tt"), [(0, {}), (1, {})])
+    assert candidate_lines(text, 1)[0] == "reset"
+
+
+def test_the_control_lines_run_inside_the_candidate_folder(spec, small_cell):
+    bench = ngspice.read_bench(altered_bench())
+    text = ngspice.deck(bench, small_cell, spec.corner("tt"), [(0, {}), (1, {})])
+    assert candidate_lines(text, 0) == ["cd candidate_0000", *bench.control, "destroy all", "cd .."]
+    assert candidate_lines(text, 1)[1:] == ["cd candidate_0001", *bench.control, "destroy all", "cd .."]
 
 
 # unit of work
@@ -193,6 +271,13 @@ def test_a_garbled_candidate_fails_alone(lines, reason):
                                   "tt", None)
     assert results[0].passed and results[2].passed and rest == []
     assert results[1].reason == reason
+
+
+def test_a_name_that_is_no_figure_may_be_printed_many_times():
+    results, rest = ngspice.parse(output(block(0, "step_v = 1.0", "step_v = 2.0", *GOOD),
+                                         block(1, "peak_v = 0.5", *GOOD)), [0, 1], FIGURES, "tt", None)
+    assert results[0].figures == {"peak_v": 1.0, "supply_v": 3.3}
+    assert results[1].reason == "peak_v printed twice"
 
 
 def test_output_that_stops_inside_a_candidate_leaves_the_rest_to_run():

@@ -2,24 +2,16 @@ import dataclasses
 import math
 import shutil
 import tomllib
-from pathlib import Path
 
 import pytest
 
 from boats import devices, start
-from boats.spec import SpecError, read_spec
+from boats.spec import SpecError
 from boats.start import StartError
 
-ROOT = Path(__file__).resolve().parents[1]
-SIZES = ROOT / "design" / "vtc.sizes.toml"
-TARGETS = ROOT / "design" / "vtc.targets.toml"
-LIMITS = ROOT / "signoff" / "vtc.limits.toml"
+from conftest import SIZES, TARGETS
+
 BOLTZMANN = 1.380649e-23
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return read_spec(LIMITS, TARGETS)
 
 
 @pytest.fixture(scope="module")

@@ -375,8 +375,11 @@ def hbt_item(name, devices, sizes, ring_net):
     item = Item(name)
     pitch = 6.6             # the PCells' pSD boxes overlap; a gap under 0.31 would be pSD.b
     for index, (device_name, collector, base, emitter) in enumerate(devices):
+        # The ring, leads and pitch below fit the PCell of one emitter; a wider one overlaps them.
+        if sizes[device_name].get("nx", 1) != 1:
+            raise RuntimeError(f"{device_name} is drawn with one emitter, not nx = {sizes[device_name]['nx']}")
         x = index * pitch
-        place(item.cell, pcell("npn13G2", Nx=int(sizes[device_name].get("nx", 1))), x, 0)
+        place(item.cell, pcell("npn13G2", Nx=1), x, 0)
 
         # Contact the PCell's ring (Activ + pSD, 0.5 wide, x +-3.15, y -3.13..3.58) 0.37 off TRANS for npnG2.e.
         contact_ring(item.cell, x - 3.15, -3.13, x + 3.15, 3.58, 0.5)

@@ -12,7 +12,7 @@ BOATS (Bipolar-Optimised Analog Timing Sizer) sizes the analog half of a pulse-p
 | Testbenches | `benches/*.sp` (ngspice) | run by `signoff` |
 | Sign-off configuration | `signoff/vtc.toml`, with the locked `signoff/vtc.limits.toml` | `build/signoff/vtc/` |
 
-The circuit, its ports and its figures are described in `doc/vtc.rst`, the sizing arithmetic in `doc/sizing.rst`, and the equation layer of the sizing tool in `doc/equations.rst`. The starting sizes, the batch runner and the per-corner judge have `doc/start.rst`, `doc/runner.rst` and `doc/judge.rst`, and the noise testbench and its transient-noise check `doc/noise.rst` and `doc/jitter.rst`.
+The circuit, its ports and its figures are described in `doc/vtc.rst`, the sizing arithmetic in `doc/sizing.rst`, and the equation layer of the sizing tool in `doc/equations.rst`. The starting sizes, the batch runner, the per-corner judge and the optimiser have `doc/start.rst`, `doc/runner.rst`, `doc/judge.rst` and `doc/optimise.rst`, and the noise testbench and its transient-noise check `doc/noise.rst` and `doc/jitter.rst`.
 
 ## Tools
 
@@ -57,11 +57,12 @@ no_cascode        > 0.1 % to be caught  ss_hot       0.0277 %       -0.0723 %   
 
 It exits with 1 while a limit fails. The failing limit above is listed in `signoff/pending`.
 
-The sizing tool has four more commands. Each is described in the document that the table names.
+The sizing tool has five more commands. Each is described in the document that the table names.
 
 | Command | What it does | Document |
 |---|---|---|
 | `make start` | starting sizes from the equation layer, written into `design/vtc.sizes.toml`; `make` stamps them into the schematics | `doc/start.rst` |
+| `make optimise` | sizes the cell by simulation with 200 trials each of TPE, random search and NSGA-II, writes the chosen sizes into `design/vtc.sizes.toml` and the report and front into `build/optimise` | `doc/optimise.rst` |
 | `python3 -m boats judge FIGURES.csv` | judges per-corner and per-sample figures against every row, with the worst corner and margin of each | `doc/judge.rst` |
 | `make bench-runner` | times the batch ngspice runner against one process per candidate | `doc/runner.rst` |
 | `make characterise` | 200 transient-noise ramps at tt, held against the noise testbench | `doc/jitter.rst` |
