@@ -68,11 +68,12 @@ Testbench
 
 ``boats/optimise.sp`` gives all the figures of one candidate at one corner in one ngspice run of about 6 s to 15 s.
 A transient powers the cell up and runs six conversions at 1 MHz. The second ramp runs with VIN above the window,
-and the runner fits it over the window as the ramp testbench does. The next three conversions cross at mid-window,
-B and A. The noise runs take their nodesets where the fourth ramp crosses B, null the first stage by the noise
-testbench's secant steps, and write the same spectra as the noise testbench. The optimiser takes the noise at B
-alone, because B is the latest crossing and its ramp term the largest. The noise testbench found its worst
-crossing at B at every corner of the landed cell.
+and the optimiser fits it over the window as the ramp testbench does. The next three conversions cross at mid-
+window, B and A. The noise runs take their nodesets where the fourth ramp crosses B, null the first stage by the
+noise testbench's secant steps, and write the same spectra as the noise testbench. The optimiser takes the noise at
+B alone, because B is the latest crossing and its ramp term the largest. A first form of this testbench, which ran
+all three levels, found the worst crossing at B at each of the five corners for the landed cell, and the noise
+testbench finds it at B at tt.
 
 ==============================  ======================================================  ============================
 Figure                          How it is measured                                       Row's testbench
