@@ -148,7 +148,7 @@ Results
 Two runs were made on 8 cores. The first was ``make optimise``, with the emitter count free over the kit's range of
 1 to 10, and took 94 min 48 s in all, of which 90 min 37 s were its three searches. The second was
 ``python3 -m boats optimise --trials 200 --method tpe,nsga2 --dry-run`` with the count held at one, and took
-76 min 57 s. It shared the cores with two sign-off runs and the tests for its first 35 minutes. In both runs the
+76 min 57 s. It shared the cores with two sign-off runs and the tests for its first 40 minutes. In both runs the
 landed cell gave 0.4796 mV at fs, 122.0 uA at ff_cold and 20883 um2.
 
 =======  =======  =======  ===============  ===========  ================  =========================================
