@@ -157,21 +157,24 @@ def ramp_time(reset_level: float, crossings: list[Crossing], index: int) -> floa
     return (first.level - reset_level) * first.capacitance / first.current + window(crossings[:index + 1])
 
 
+def crossing_figures(crossing: Crossing, time: float, band_high: float, reset_capacitance: float,
+                     temperature: float) -> Figures:
+    """Comparator, ramp and kT/C terms at one crossing, the ramp integrated on RAMP for a time from reset."""
+    comparator = math.sqrt(integrate(list(crossing.comparator), BAND_LOW_HZ, band_high)) / crossing.gain
+    weighted = [(frequency, density * kernel(frequency, time, crossing.capacitance))
+                for frequency, density in crossing.ramp]
+    ramp = math.sqrt(integrate(weighted, BAND_LOW_HZ, band_high))
+    ktc = math.sqrt(BOLTZMANN * (temperature + KELVIN) / reset_capacitance)
+    return Figures(crossing.level, comparator, ramp, ktc)
+
+
 def evaluate(reset_level: float, crossings: list[Crossing], temperature: float) -> tuple[list[Figures], float]:
     if len(crossings) < 2:
         raise NoiseError("fewer than two crossings")
     span = window(crossings)
     band_high = 2 ** BITS / (2 * span)
-    thermal = BOLTZMANN * (temperature + KELVIN)
-    ktc = math.sqrt(thermal / crossings[0].capacitance)
-    found = []
-    for index, crossing in enumerate(crossings):
-        comparator = math.sqrt(integrate(list(crossing.comparator), BAND_LOW_HZ, band_high)) / crossing.gain
-        time = ramp_time(reset_level, crossings, index)
-        weighted = [(frequency, density * kernel(frequency, time, crossing.capacitance))
-                    for frequency, density in crossing.ramp]
-        ramp = math.sqrt(integrate(weighted, BAND_LOW_HZ, band_high))
-        found.append(Figures(crossing.level, comparator, ramp, ktc))
+    found = [crossing_figures(crossing, ramp_time(reset_level, crossings, index), band_high,
+                              crossings[0].capacitance, temperature) for index, crossing in enumerate(crossings)]
     return found, band_high
 
 

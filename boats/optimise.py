@@ -332,13 +332,8 @@ def crossing_noise(reset_level: float, crossing: noise.Crossing, window_s: float
     if not window_s > 0:
         raise noise.NoiseError(f"window {window_s:g} s is not above zero")
     band_high = 2 ** noise.BITS / (2 * window_s)
-    comparator = math.sqrt(noise.integrate(list(crossing.comparator), noise.BAND_LOW_HZ, band_high)) / crossing.gain
     ramp_time = (crossing.level - reset_level) * crossing.capacitance / crossing.current
-    weighted = [(frequency, density * noise.kernel(frequency, ramp_time, crossing.capacitance))
-                for frequency, density in crossing.ramp]
-    ramp_noise = math.sqrt(noise.integrate(weighted, noise.BAND_LOW_HZ, band_high))
-    ktc = math.sqrt(noise.BOLTZMANN * (temperature + noise.KELVIN) / crossing.capacitance)
-    return math.sqrt(comparator ** 2 + ramp_noise ** 2 + ktc ** 2)
+    return noise.crossing_figures(crossing, ramp_time, band_high, crossing.capacitance, temperature).total
 
 
 # area from the layout generator
@@ -671,12 +666,6 @@ class Outcome:
     space: Space
 
 
-def measure(spec: Spec, sizes: dict, corners: list[Corner]) -> start.Evaluation:
-    flow = devices.currents(sizes, spec.targets.bias_a)
-    found = devices.run(spec, sizes, corners)
-    return {name: (measured, equations.evaluate(spec, flow, measured)) for name, measured in found.items()}
-
-
 def check_netlist(cell: ngspice.Cell, sizes: dict, path: Path) -> None:
     """The netlist's drawn values must be the sizes file's, since unchanged sizes keep the netlist's value."""
     for block, prefix in ngspice.BLOCKS:
@@ -708,7 +697,7 @@ def run(arguments) -> Outcome:
     window = (spec.targets.window_low_v, spec.targets.window_high_v)
 
     # bounds at the search's corners, kept while their inputs stay the same
-    space = Space(spec, rules, sizes, lambda trial: measure(spec, trial, corners))
+    space = Space(spec, rules, sizes, lambda trial: start.measure(spec, trial, corners))
     inputs = [Path(arguments.sizes), Path(arguments.targets), Path(arguments.limits), Path(arguments.netlist),
               Path(devices.__file__).with_name("devices.sp"), Path(equations.__file__), Path(__file__)]
     key = digest(inputs) + arguments.corner

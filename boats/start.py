@@ -78,9 +78,9 @@ def snap_up(value: float, step: float = LENGTH_STEP) -> float:
     return math.ceil(value / step - 1e-9) * step
 
 
-def measure(spec: Spec, sizes: dict) -> Evaluation:
+def measure(spec: Spec, sizes: dict, corners: list | None = None) -> Evaluation:
     flow = devices.currents(sizes, spec.targets.bias_a)
-    found = devices.run(spec, sizes)
+    found = devices.run(spec, sizes, corners)
     return {name: (measured, equations.evaluate(spec, flow, measured)) for name, measured in found.items()}
 
 
