@@ -13,12 +13,11 @@ from itertools import product
 from pathlib import Path
 
 from boats import noise
-from boats.ngspice import ERROR, KIT, corner_libraries, environment, joined, pdk_root
+from boats.ngspice import ERROR, KIT, corner_header, corner_libraries, environment, joined, pdk_root
 from boats.spec import LIMITS, TARGETS, SpecError, read_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "jitter.sp"
-NOISE_BENCH = ROOT / "benches" / "noise.sp"
 
 # source fit
 # Below the split each source is a constant drawn for each ramp, since a conversion lasts a fraction of a
@@ -350,13 +349,14 @@ def worst(figures: list[noise.Figures]) -> int:
 
 def reference(netlist: Path, corner, folder: Path) -> Reference:
     """The noise testbench at the corner, its worst crossing and the time step that its band gives."""
-    run_ngspice(folder, compose(NOISE_BENCH.read_text(), corner, netlist, {"vdd": corner.vdd}, []))
+    header = "\n".join([".option seed=1", *corner_header(corner)]) + "\n"
     try:
-        reset_level, crossings = noise.read_crossings(folder)
-        figures, band_high = noise.evaluate(reset_level, crossings, corner.temp)
+        measurement = noise.measure(netlist, header, corner.vdd, folder)
+        figures, band_high = noise.evaluate(measurement, corner.temp)
     except (noise.NoiseError, ValueError) as error:
         raise JitterError(f"noise testbench: {error}") from None
     index = worst(figures)
+    crossings, reset_level = list(measurement.crossings), measurement.reset_level
 
     # kT/C as the noise testbench takes it, on the capacitance at the lowest crossing
     charge = figures[index].ktc * crossings[0].capacitance

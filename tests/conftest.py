@@ -2,11 +2,11 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from boats import noise
 from boats.spec import read_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,17 +61,15 @@ def cell_netlist(tmp_path_factory):
 
 
 def run_noise_bench(folder, netlist, change=None):
-    """The noise testbench at tt on a netlist, then its post script; returns the exit code, figures and errors."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    header = "".join(f".lib {MODELS / library} {section}\n" for library, section in TYPICAL)
-    body = (ROOT / "benches" / "noise.sp").read_text().split("\n", 1)[1]
+    """The noise testbench at tt on a netlist; returns the exit code, figures and errors as the command gives them."""
+    bench = noise.BENCH.read_text()
     if change:
-        body = change(body)
-    (folder / "deck.sp").write_text(f"* noise testbench at tt\n{header}.temp 27\n.include {netlist}\n{body}")
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=900)
-    done = subprocess.run([sys.executable, "-m", "boats.noise", str(folder)], cwd=ROOT,
-                          env=dict(env, SIGNOFF_TEMP="27"), capture_output=True, text=True, timeout=60)
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-    return done.returncode, figures, done.stderr
+        bench = change(bench)
+    header = ".option seed=1\n" + "".join(f".lib {MODELS / library} {section}\n" for library, section in TYPICAL)
+    header += ".temp 27\n.param vdd=3.3\n"
+    try:
+        lines = noise.report(noise.measure(netlist, header, 3.3, folder, bench), 27)
+    except (noise.NoiseError, ValueError) as error:
+        return 1, {}, str(error)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", "\n".join(lines))}
+    return 0, figures, ""

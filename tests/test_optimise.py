@@ -299,11 +299,12 @@ def test_testbench_figures_match_the_noise_and_ramp_testbenches(cell_netlist, ce
                           figures=optimise.PRINTED)
     records = {item.figure: item.value for item in optimise.corner_records(results[("tt", 0)], corner, (1.1, 2.1))}
 
-    # noise at B against the noise testbench's worst crossing, B
+    # noise at B against the noise testbench's worst crossing, B, with the ramp integrated on the capacitor alone
+    # as the optimiser's testbench takes it
     code, figures, errors = run_noise_bench(tmp_path / "noise", cell_netlist)
     assert code == 0, errors
     assert figures["worst_level_v"] == pytest.approx(2.1)
-    assert records["noise.total_mv"] == pytest.approx(figures["total_mv"], rel=0.03)
+    assert records["noise.total_mv"] == pytest.approx(figures["total_capacitor_mv"], rel=0.03)
 
     # window against the noise testbench's small-signal window, current against the branches of the mirror ratios
     assert records["ramp.window_ns"] == pytest.approx(figures["window_ns"], rel=0.03)

@@ -95,15 +95,16 @@ def test_comparator_noise_against_the_cell(layer, cell):
 
 
 def test_comparator_noise_against_the_noise_testbench(layer, bench):
-    # measured +0.7 %
+    # measured +2.8 %
     # The layer's comparator at mid-window, 2 (2 kT/g_m + 4 kT r_b) with the folding sources and loads over the
     # half circuit's bandwidth, against the testbench's comp at 1.6 V.
     assert math.sqrt(layer[1]["comparator"]) * 1e3 == pytest.approx(bench["comp_mid_mv"], rel=0.15)
 
 
 def test_ramp_and_total_against_the_noise_testbench(layer, bench):
-    # measured +4.4 % and +4.1 %
-    # the layer integrates the ramp source from the reset level to B, as the testbench does at 2.1 V
+    # measured -5.6 % and -4.2 %
+    # The layer integrates the ramp source from the reset level to B, as the testbench does at 2.1 V. The testbench
+    # also carries the ramp source through the reset path before the release, which the layer leaves out.
     assert math.sqrt(layer[1]["ramp"]) * 1e3 == pytest.approx(bench["ramp_high_mv"], rel=0.15)
     assert layer[1]["total"] * 1e3 == pytest.approx(bench["total_mv"], rel=0.15)
 
