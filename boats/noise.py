@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy
@@ -511,11 +512,13 @@ def run_ngspice(folder: Path, name: str, deck: str, may_fail: re.Pattern | None 
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(init, folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(deck)
+    start = time.monotonic()
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment(), capture_output=True,
                               text=True, timeout=GUARD_S, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise NoiseError(f"{folder}/{name}.sp: ngspice ran past the {GUARD_S} s guard") from None
+    print(f"noise: {name} took {time.monotonic() - start:.1f} s", file=sys.stderr)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
     lost = [line.strip() for line in output.split("\n") if NODESET_LOST.search(line)]

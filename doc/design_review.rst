@@ -80,11 +80,10 @@ First review
      - serious
      - With the pair's offset of several millivolts, ``.noise`` at VIN = RAMP reads a railed comparator.
      - Per sample, VIN is searched to null the first stage, and its output noise is referred by its gain.
-     - the noise testbench (``doc/noise.rst``), rows ``input_noise`` and ``input_noise_corners``. Each sample's
-       null is found at A, mid-window and B before ``.noise``, and ``offset_low_mv`` and its fellows give the
-       offset found. On the schematic every corner and sample converges, worst 0.478 mV; on the extracted netlist
-       19 of 30 samples do not converge, since signoff renames the HBTs' thermal nodes, and
-       ``vtc:spec:input_noise`` stays open with a ``tool:`` reason.
+     - the noise testbench (``doc/noise.rst``), rows ``input_noise`` and ``input_noise_corners`` on the
+       R/C-extracted netlist. Each sample's null is found at A, mid-window and B before ``.noise``, and
+       ``offset_low_mv`` and its fellows give the offset found. The repair of the noise rows below made them
+       converge there.
    * - 10
      - minor
      - The RAMP side's base current after the crossing lowers the slope inside the window if VIN sits mid-window.
@@ -102,8 +101,8 @@ First review
      - I_s at most 1 uA.
      - The equation layer's ``tail_tenth_total`` predicts 1.04 mV to 1.60 mV against the 1.0 mV row
        (``make equations``). With ``tests/faults/tail_tenth.patch`` the noise testbench gives 1.04 mV at ff_cold to
-       2.23 mV at ss_hot on the schematic, so the pair still carries current and the row fails. On the extracted
-       netlist the row cannot be judged clean, so ``vtc_faults:tail_tenth`` stays open.
+       2.23 mV at ss_hot on the schematic, so the pair still carries current and the row fails. The faults group
+       of each sign-off run judges the fault on ``input_noise_corners``.
 
 Second review
 -------------
@@ -176,6 +175,47 @@ Review of the built cell
        *Charge-sensitive amplifier and shaper*.
      - vce testbench run 1, figures ``vin_before_*_na``, ``vin_after_*_na`` and ``vin_settled_*_na`` at B,
        mid-window and A; the shaper-drives-cell testbench, pending as ``csa:shaper_drives_vtc``.
+
+Repair of the noise rows
+------------------------
+
+The noise rows were signed off on the schematic alone. On the extracted netlist most of their operating points
+failed. The repair made the testbench a ``command`` bench and extracted the cell with wire resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - On the extracted netlist 20 of 30 samples and fs, sf and ss_hot lost their operating points. The deck set
+       the HBTs' thermal nodes to ambient by their schematic names, signoff rewrote those as nets that do not
+       exist, and ngspice ignores a nodeset on a missing node with a warning.
+     - The driver writes the decks around the netlist in hand and names each node as that netlist has it. A node
+       that the netlist lacks, or a nodeset that ngspice reports lost, fails the run.
+     - rows ``input_noise`` and ``input_noise_corners``; ``tests/test_noise.py`` on a schematic and a flat
+       netlist, with a missing thermal node.
+   * - On the R/C-extracted cell every fresh operating point needs gmin or source stepping, and some fail. A run
+       of the secant search took 108 s at tt there and ended at B 0.69 mV off its null, with the first stage's
+       gain at 1.04 in place of about 7. At the null itself the later stages sit at their trip, and a noise
+       analysis there found a solution with the gain at 0.22.
+     - One DC sweep along PATH finds the three nulls and the reset level. The spectra are taken 3 mV above each
+       null, RAMP is held through 1 ohm in place of 1 mohm, the plain Newton step is left out, and an operating
+       point that fails is taken again with 400 iterations a gmin step. Each analysis is held to the sweep's
+       solution.
+     - rows ``input_noise`` and ``input_noise_corners``; the figure ``retries``; the test that holds the sweep's
+       nulls to the secant search's within 0.1 mV at tt.
+   * - The ramp term left out the reset path, through which the ramp side's current noise moves the reset level,
+       so the testbench gave 0.465 mV at tt on the schematic against 0.497 mV from 200 transient-noise ramps.
+     - The sweep's reset segment gives the path's resistance, and the ramp term carries the current through it as
+       well as through the capacitor.
+     - ``ramp_mv`` and ``reset_path_kohm``; the hand calculation of the reset path in ``tests/test_noise.py``;
+       the ratio of ``doc/jitter.rst``.
+   * - A run of the vce testbench at ss_cold_3v6 over 40 samples left ``reset_diode_current`` unmeasured, since
+       its values of about 0.001 nA looked to signoff like figures without their unit's prefix.
+     - ``reset_diode_na`` is listed in the vce bench's ``as_printed``.
+     - row ``reset_diode_current``.
 
 Figures
 -------

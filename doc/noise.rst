@@ -1,126 +1,193 @@
 Noise testbench
 ===============
 
-The noise testbench ``benches/noise.sp`` measures the input-referred noise of the voltage-to-time cell at the
-crossing, which the row ``input_noise`` holds at 1.0 mV rms. The noise has three parts. The comparator's own noise
-moves its decision. The ramp source's current noise, integrated on the ramp capacitor from the reset to the
-crossing, moves RAMP. The reset leaves kT/C on the capacitor. The post script ``boats/noise.py`` adds them as a root
-sum of squares.
+The noise testbench measures the input-referred noise of the voltage-to-time cell at the crossing, which the rows
+``input_noise`` (30 samples at tt) and ``input_noise_corners`` (six corners) hold at 1.0 mV rms. The noise has
+three parts. The comparator's own noise moves its decision. The ramp source's current noise moves RAMP, through the
+reset path before RST falls and on the ramp capacitor after it. The reset leaves kT/C on the capacitor. The driver
+``boats/noise.py`` adds them as a root sum of squares at A (1.1 V), mid-window (1.6 V) and B (2.1 V), and reports
+the worst of the three.
+
+The testbench is a ``command`` bench of ``signoff/vtc.toml``. The driver writes its own ngspice decks around the
+netlist that signoff hands it, from ``benches/noise.sp`` and ``benches/noise_crossing.control``, and runs them in
+the run's folder beside the kit's ``.spiceinit``.
 
 Operation
 ---------
 
-The testbench takes the crossing at A (1.1 V), at mid-window (1.6 V) and at B (2.1 V). At each level it holds RAMP
-through a noiseless 1 mohm resistor from a source at the level, with RST low.
+Each run is two ngspice processes, the search and the crossings. Both use the circuit of ``benches/noise.sp``, in
+which one swept voltage, PATH, sets RST, the level at which RAMP is held and VIN through behavioural sources. RAMP
+is held through a noiseless 1 ohm from the level.
 
-=====  ==========================================================================================================
-Step   What the testbench does
-=====  ==========================================================================================================
-1      A power-up transient at the level, whose last point gives every net its nodeset for the operating points
-2      VIN is searched by secant steps of at most 10 mV until the first stage's differential output
-       v(o1) - v(o2) is within 1 uV of zero
-3      At that null, the operating point gives the ramp current, and an AC analysis at 1 kHz gives the first stage's
-       gain from VIN
-4      ``.noise`` at the first stage's output, from 1 kHz to 2 GHz
-5      ``.noise`` of the current into the held RAMP, through a CCVS on the holding source
-6      An AC analysis at 10 MHz from the holding source gives the capacitance of the RAMP node
-=====  ==========================================================================================================
+============  =========================================================================================
+Step          What the testbench does
+============  =========================================================================================
+1             A power-up transient of 3 us with RST asserted and RAMP free gives the reset level and the
+              voltage of every net that the later analyses take as a nodeset, the HBTs' thermal nodes
+              included
+2             One DC sweep of PATH follows the solution along the conditions below
+3             The driver finds the reset level and the reset path's resistance where the held RAMP draws
+              no current in reset, and the first stage's null at each level
+4             At each level, with VIN 3 mV above the null and the sweep's voltages as nodesets, ``.noise``
+              at the first stage's differential output from VIN, and ``.noise`` of the current into the
+              held RAMP from the holding source, each from 1 kHz to 2 GHz
+============  =========================================================================================
 
-The reset level comes from one more power-up transient, with RST asserted and RAMP free. The post script then
-works from the measured values alone.
+===========  ===================================================================================
+PATH         Conditions
+===========  ===========================================================================================
+0 to 8       RST asserted, RAMP held from 20 mV below to 20 mV above the transient's reset level
+8 to 48      RST falls
+48 to 72     RAMP moves to A
+72 to 132    VIN sweeps from 60 mV below to 60 mV above RAMP at A, in 2 mV steps
+132 to 232   RAMP moves to mid-window in 5 mV steps, VIN 60 mV above it
+232 to 292   VIN sweeps from 60 mV above to 60 mV below RAMP at mid-window
+292 to 392   RAMP moves to B, VIN 60 mV below it
+392 to 452   VIN sweeps from 60 mV below to 60 mV above RAMP at B
+===========  ===========================================================================================
 
-==================  ========================================================================================
+A DC sweep pays for one operating point and then follows the solution from point to point. On the R/C-extracted
+cell every fresh operating point needs gmin or source stepping, about 1.3 s each at tt, and the secant search of
+the schematic's testbench needed a dozen at each level. Coarser steps along PATH let Newton lose the solution
+between points, and each loss costs a fresh operating point.
+
+The null is the zero of the first stage's output difference, found by a cubic through the four sweep points
+about its sign change. The spectra are taken 3 mV above it, with RAMP just below VIN as before a crossing. At the
+null itself the later stages sit at their trip, where on the extracted cell their current through the rails'
+resistance moves the first stage, and ngspice found a second solution there at B with the first stage's gain at
+0.22 in place of 7.2. At 3 mV the first stage's gain is within 1 % of its value at the null.
+
+Each ``.noise`` keeps its operating point (``keepopinfo``), which the driver holds to the sweep's solution. The
+first stage's output there must agree with the sweep's within 1 mV, the ramp current within 1 %, and the gain at
+1 kHz, onoise over inoise, with the sweep's slope within 5 %. The node's capacitance is the holding source's
+admittance at 10 MHz over 2 pi times 10 MHz.
+
+Gmin stepping on the extracted cell fails now and then, at one point and not at its neighbour. A crossing whose
+operating point fails is taken again with 400 Newton iterations a gmin step in place of 50, and then once more at
+4.5 mV above the null. A search whose sweep fails is run again with 400 iterations a point. The figure
+``retries`` counts these.
+
+Node names
+----------
+
+The deck names the cell's nodes as the schematic does, such as ``xdut.xcomp.e`` for the emitter node and
+``xdut.xcomp.xq1.t`` for the thermal node of Q1 inside the kit's npn13G2 subcircuit. Before a run the driver looks
+each one up in the netlist in hand and writes it as ngspice will name it.
+
+=====================  ========================  ==========================
+Netlist                Net ``xcomp.e``           Thermal node ``xcomp.xq1.t``
+=====================  ========================  ==========================
+schematic (xschem)     ``xdut.xcomp.e``          ``xdut.xcomp.xq1.t``
+extracted (flat)       ``xdut.xcomp_e``          ``xdut.xcomp_xq1.t``
+=====================  ========================  ==========================
+
+A flattened netlist joins the path with underscores down to a kit device, whose own nodes keep their dot. A node
+that the netlist lacks fails the run before ngspice starts, and a nodeset that ngspice reports on a non-existent
+node fails it after. On the R/C-extracted netlist a net is split into pieces joined by the wires' resistance, and
+a nodeset reaches the piece that carries the net's name. The other pieces follow it through wire resistances of a
+few ohms.
+
+Quantities
+----------
+
+==================  =====================================================================================
 Quantity            From
-==================  ========================================================================================
+==================  =====================================================================================
 slope s             ramp current over the RAMP node's capacitance, at each level
 window              the integral of 1/s from A to B, by the trapezoid rule over the three levels
 band                1 kHz to 1/(2 t_b), with t_b the window over 2^8
 comparator          the root of the first stage's output noise integrated over the band, over the gain
-ramp source         the root of the current noise density times sin^2(pi f T)/(pi f C)^2, integrated over the
-                    band, with T the time from the reset level to the crossing
+ramp source         the root of the current noise density S(f) times the kernel below, integrated over the band
 kT/C                with C the RAMP node's capacitance at A, at the corner's temperature
-==================  ========================================================================================
+reset path          R, the change of the reset level with the held RAMP's current, from the sweep
+==================  =====================================================================================
 
-The ramp term follows *Time-Based Analog to Digital Converters*, Section 4.7, equation 4.10, with the measured
-spectrum of the current in place of a white density.
+The kernel of the ramp source is
+
+    | R / (1 + j w R C_A) + (exp(j w T) - 1) / (j w C) |^2
+
+with T the time from the reset level to the crossing, C the RAMP node's capacitance at the crossing and C_A at A.
+The first part is the reset level's move under the same current while RST is asserted, and the second its
+integral on the capacitor after the release. With R = 0 it is sin^2(pi f T) / (pi f C)^2, *Time-Based Analog to
+Digital Converters*, Section 4.7, equation 4.10, with the measured spectrum in place of a white density. Noise
+slower than a conversion moves the crossing by R + T/C per ampere, which at tt is 0.13 more than T/C alone.
 
 Figures
 -------
 
-=================  =========================================================================================
-Figure             Meaning
-=================  =========================================================================================
-``total_mv``       root sum of squares at the worst of the three crossings, judged by ``input_noise`` and
-                   ``input_noise_corners``
-``comp_mv``        comparator term at that crossing
-``ramp_mv``        ramp source term at that crossing
-``ktc_mv``         kT/C
-``worst_level_v``  the level of that crossing
-``window_ns``      window from the measured slopes
-``band_high_mhz``  top of the noise band
-``total_low_mv``   the total at A, and likewise ``_mid`` and ``_high``, with ``comp_``, ``ramp_`` and ``offset_``
-                   at each level
-=================  =========================================================================================
+=====================  ======================================================================================
+Figure                 Meaning
+=====================  ======================================================================================
+``total_mv``           root sum of squares at the worst of the three crossings, judged by ``input_noise`` and
+                       ``input_noise_corners``
+``comp_mv``            comparator term at that crossing
+``ramp_mv``            ramp source term at that crossing, through the reset path and the capacitor
+``ramp_capacitor_mv``  the same on the capacitor alone, from the reset level
+``total_capacitor_mv`` the total with that ramp term, as the optimiser's testbench takes it
+``ktc_mv``             kT/C
+``worst_level_v``      the level of that crossing
+``window_ns``          window from the measured slopes
+``band_high_mhz``      top of the noise band
+``reset_level_v``      the DC reset level
+``reset_path_kohm``    R
+``retries``            operating points and searches taken again
+``total_low_mv``       the total at A, and likewise ``_mid`` and ``_high``, with ``comp_``, ``ramp_`` and
+                       ``offset_`` at each level; the offset is the null's
+=====================  ======================================================================================
 
-The post script fails the run when a file is missing or garbled, when a value is not a finite number, when the
-gain, the ramp current or the capacitance is not above zero, when the null lies more than 60 mV from the level, when
-the first stage ends more than 0.1 mV from its null, when the reset level is not below A, and when a spectrum does
-not span the band.
+The driver fails the run when a file is missing or garbled, when a value is not a finite number, when the sweep's
+table lacks a column or a row, when the held RAMP's current in reset does not change sign exactly once or rises
+with its level, when the DC reset level lies more than 5 mV from the transient's, when the first stage does not
+cross its null within 60 mV of each level or crosses it more than once, when an analysis leaves the sweep's
+solution, when an operating point fails three times, and when a spectrum lacks 1 kHz or 10 MHz or does not span
+the band.
 
 Results
 -------
 
-On the schematic netlist every corner and all 30 mismatch samples at tt converge. The totals come from ``signoff
-sim signoff/vtc.toml noise --schematic``, which runs the six corners and the 30 samples.
-
-=========================  ==============  ==========================================
-Run                        Worst total     Where
-=========================  ==============  ==========================================
-six corners                0.478 mV        fs, at B
-30 samples at tt           0.478 mV        tt sample 13, at B
-=========================  ==============  ==========================================
-
-At tt on the schematic the comparator gives 0.181 mV, the ramp source 0.425 mV and kT/C 0.045 mV at B, for a total
-of 0.465 mV. The ramp source dominates at B, where it has integrated longest, and the comparator at A.
-
-On the extracted netlist the operating points of 20 of the 30 samples and of fs, sf and ss_hot do not converge
-in the sign-off run of ``.ci/run`` at commit 2d6e0f0. The HBT model heats itself, and Newton's first steps from the
-nets' nodesets heat the HBTs to nan unless their thermal nodes start at ambient. The testbench sets those nodes by
-their schematic names, ``xdut.xcomp.xq1.t`` and the like. On the extracted netlist signoff rewrites these names as
-nets, ``xdut.xcomp_xq1_t``, while ngspice names the nodes ``xdut.xcomp_xq1.t``. The nodeset is therefore lost
-there, and the rows stay open with a ``tool:`` reason in ``signoff/pending``. In the same run the 10 samples that
-converge give at most 0.463 mV, and tt, ff_cold and ss_cold_3v6 give 0.452 mV, 0.454 mV and 0.388 mV. ngspice's
-transient fallback for a failing operating point is switched off, since it runs for minutes and can end on a false
-point with milliamperes in RAMP.
+RESULTS
 
 Checks against a second calculation
 -----------------------------------
 
 ``tests/test_prediction.py`` holds the testbench at tt on the schematic against the equation layer
 (``doc/equations.rst``). The layer's comparator relation, 2 (2 kT/g_m + 4 kT r_b) with the folding sources and
-loads over the half circuit's bandwidth, is 0.7 % above the testbench's ``comp_mid_mv``. The ramp term is 4.4 %
-above ``ramp_high_mv`` and the total 4.1 % above ``total_mv``. Each is held within 15 %, so a factor of 2 in a
-noise power fails, and so do the planted faults ``noise_factor_two`` and ``gamma_kt_swap``.
+loads over the half circuit's bandwidth, is 2.8 % above ``comp_mid_mv``. The layer's ramp term integrates on the
+capacitor alone and is 5.6 % below ``ramp_high_mv``, and its total 4.2 % below ``total_mv``. Each is held within
+15 %, so a factor of 2 in a noise power fails, and so do the planted faults ``noise_factor_two`` and
+``gamma_kt_swap``.
 
-``tests/test_noise.py`` holds the post script against a hand calculation on flat spectra, and checks that a null
-beyond the search's range fails the run on the cell itself.
+``tests/test_noise.py`` holds the driver's figures against hand calculations: flat spectra for the comparator,
+the ramp on the capacitor and kT/C, and noise between 1 kHz and 2 kHz alone for the reset path, where a sign
+slip in R + T/C would miss by 30 %. It runs the secant search of the schematic's testbench
+(``tests/cases/noise/secant_search.sp``) at tt on the schematic, and the sweep's nulls lie within 0.1 mV of its
+offsets at each level.
+
+The transient-noise testbench of ``doc/jitter.rst`` checks the total a second way, with its own measure of the
+reset path.
+
+Running it
+----------
+
+Outside signoff the driver runs at a corner of the limits file, with that corner's models and no mismatch, and
+prints the figures.
+
+=============  ===========================  ============================================
+Option         Default                      Meaning
+=============  ===========================  ============================================
+``--corner``   none, the run is signoff's   a corner of ``signoff/vtc.limits.toml``
+``--netlist``  ``build/netlist/vtc.spice``  the cell's netlist
+``--out``      ``build/noise``              folder of the decks, logs and spectra
+=============  ===========================  ============================================
+
+Under signoff it reads ``SIGNOFF_NETLIST``, ``SIGNOFF_HEADER``, ``SIGNOFF_DIR``, ``SIGNOFF_VDD`` and
+``SIGNOFF_TEMP``, and writes into the run's folder. Each ngspice process's time goes to ``command.log``.
 
 Tail cut to a tenth
 -------------------
 
 ``tests/faults/tail_tenth.patch`` draws the tail MNT a tenth as wide, 2 uA in place of 20 uA. The ``[[fault]]``
-entry expects ``spec:input_noise`` to fail. On the schematic the testbench gives 1.04 mV at ff_cold to 2.23 mV at
-ss_hot under the fault, so the row fails at every corner that converges (ss_cold_3v6 does not). On the extracted
-netlist the 10 samples that converge under the fault give at least 1.35 mV. The equation layer predicted 1.04 mV
-to 1.60 mV.
+entry expects ``spec:input_noise_corners`` to fail, six runs on the copy with the fault, since one corner past the
+row already shows the fault. The equation layer predicted 1.04 mV to 1.60 mV.
 
-The entry runs only with ``signoff run --release``. Sign-off judges a fault against the row passing without it,
-and on the extracted netlist ``input_noise`` does not pass clean until its operating points converge, so CI could
-not judge the fault. Its run of the row on the copy with the fault alone took 17 min 45 s on eight cores, and the
-clean copy runs the row once more. The fault stays
-open in ``signoff/pending`` with its figures.
-
-The transient-noise testbench of ``doc/jitter.rst`` checks the total a second way. Its 200 ramps at tt give 0.497
-mV against the 0.465 mV of this testbench. The difference is the reset path, which turns the ramp side's current
-noise into noise on the reset level. This testbench leaves that out, and the case is listed as
-``miss:noise_reset_path``.
+TAILTENTH

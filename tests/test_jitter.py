@@ -161,7 +161,7 @@ def test_reset_path_by_hand(moved_uv, fails):
 def test_slow_band_through_the_reset_path_by_hand():
     # a constant current i moves RAMP by i (T / C + R) at the crossing
     figures = noise.Figures(2.1, 0.18e-3, 0.43e-3, 0.045e-3)
-    crossing = noise.Crossing(2.1, 0.0, 0.0, 7.0, 10e-6, 2e-12, (), ())
+    crossing = noise.Crossing(2.1, 0.0, 7.0, 10e-6, 2e-12, (), ())
     reference = jitter.Reference(crossing, figures, 0.944, 226e-9, 196e-9, 654e6, 0.764e-9, 1e-16)
     slow = jitter.Source(0.0, 0.0, (0.0,) * jitter.SECTIONS, 4e-18, 0.0)
     hand = 4e-18 * (226e-9 / 2e-12 + 15e3) ** 2

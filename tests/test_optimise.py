@@ -240,7 +240,7 @@ def test_front_keeps_the_undominated(reverse):
 
 def crossing(gain=7.0, comparator_density=1e-16, current_density=1e-24, capacitance=2e-12, current=10e-6):
     frequencies = [1e3 * 10 ** (step / 4000) for step in range(0, 4000 * 7 + 1)]
-    return noise.Crossing(2.1, 0.0, 0.0, gain, current, capacitance,
+    return noise.Crossing(2.1, 0.0, gain, current, capacitance,
                           tuple((frequency, comparator_density) for frequency in frequencies),
                           tuple((frequency, current_density) for frequency in frequencies))
 
