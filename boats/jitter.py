@@ -556,7 +556,9 @@ def kit_corner(name: str):
 
 
 def held(reference: Reference, corner) -> dict[str, float]:
-    return {"vdd": corner.vdd, "level": reference.crossing.level, "offset": reference.crossing.offset,
+    # VIN where the noise testbench took the first stage's spectrum, so that the response is taken there too
+    bias = reference.crossing.bias if reference.crossing.bias is not None else reference.crossing.offset
+    return {"vdd": corner.vdd, "level": reference.crossing.level, "offset": bias,
             "hold": 1e-3, "reset": 0, "step": reference.step}
 
 

@@ -81,6 +81,7 @@ class NoiseError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Crossing:
+    """offset is VIN - RAMP at the first stage's null, bias where the spectra and the gain were taken."""
     level: float
     offset: float
     gain: float
@@ -88,6 +89,7 @@ class Crossing:
     capacitance: float
     comparator: tuple[tuple[float, float], ...]
     ramp: tuple[tuple[float, float], ...]
+    bias: float | None = None
 
 
 @dataclasses.dataclass(frozen=True)
@@ -626,7 +628,7 @@ def read_spectra(folder: Path, index: int, null: Null) -> Crossing:
     admittance = transfer_at(ramp, ramp_frequency, ramp_output, ramp_source, CAPACITANCE_HZ)
     return Crossing(null.level, null.offset, gain, values["current"], admittance / (2 * math.pi * CAPACITANCE_HZ),
                     tuple(zip(frequency.tolist(), (output ** 2).tolist())),
-                    tuple(zip(ramp_frequency.tolist(), (ramp_output ** 2).tolist())))
+                    tuple(zip(ramp_frequency.tolist(), (ramp_output ** 2).tolist())), null.bias)
 
 
 # figures

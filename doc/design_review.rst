@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan of the voltage-to-time cell went through a review of twelve findings and a second review of three cases,
-and the cell as built went through a review of three more findings. The tables keep each one with its fix and the
+and the cell as built went through a review of three more findings, and the repair of the noise rows on the extracted
+cell has a table of its own. The tables keep each one with its fix and the
 testbench figure or run that shows it. Figures are read from ``build/signoff/vtc/report.json`` of ``signoff run
-signoff/vtc.toml`` on the extracted netlist, at the six corners and on 30 mismatch samples at tt, and for the row
+signoff/vtc.toml`` on the R/C-extracted netlist, at the six corners and on 30 mismatch samples at tt, and for the row
 ``hbt_vce_cold_samples`` on 30 samples at ss_cold_3v6. The rows named are those of ``signoff/vtc.toml`` and its locked
 limits. Work that a later part of the project covers names its row in ``signoff/pending``.
 
@@ -220,22 +221,24 @@ failed. The repair made the testbench a ``command`` bench and extracted the cell
 Figures
 -------
 
-The worst value of each row above, on the extracted netlist, from ``signoff run signoff/vtc.toml``: at the six
-corners, and over the 30 mismatch samples at tt, and at ss_cold_3v6 where a row draws them there.
+The worst value of each row above, on the R/C-extracted netlist, from ``signoff run signoff/vtc.toml`` in
+``.ci/run`` at commit ca61458: at the six corners, and over the 30 mismatch samples at tt, and at ss_cold_3v6 where
+a row draws them there.
 
 ==============================  =======  =======================  ==============================
 Row                             Finding  Worst corner             Worst sample
 ==============================  =======  =======================  ==============================
-``last_stage_low``              1        0.044 V at ss_hot        0.033 V
-``last_stage_high``             1        0.024 V at sf            0.019 V
+``last_stage_low``              1        0.059 V at ss_hot        0.045 V
+``last_stage_high``             1        0.025 V at sf            0.020 V
 ``out_toggles``                 1        5 at every corner        5 in every sample
-``pair_vce_in_window``          2        0.534 V at sf            0.530 V
-``hbt_vce``                     3, 13    1.094 V at ss_cold_3v6   0.998 V at tt, 1.101 V at ss_cold_3v6
+``pair_vce_in_window``          2        0.532 V at sf            0.528 V
+``hbt_vce``                     3, 13    1.095 V at ss_cold_3v6   1.000 V at tt, 1.102 V at ss_cold_3v6
 ``hbt_reverse_vbe``             4        0.958 V at ff_cold       0.902 V
 ``ramp_nonlinearity``           6, 10    0.038 % at ss_hot        0.032 %
+``input_noise``                 9        0.507 mV at fs           0.506 mV
 ``open_bias_supply``            14       0.0018 uA at ss_hot      not run
-``open_bias_out_low``           14       19 nV at ff_cold         not run
-``reset_diode_current``         case 1   5.5 nA at ss_hot         not run
+``open_bias_out_low``           14       8.8 uV at ff_cold        not run
+``reset_diode_current``         case 1   5.1 nA at ss_hot         not run
 ==============================  =======  =======================  ==============================
 
 At the crossings, run outside CI with 30 samples at ss, -40 C with 3.0 V and 3.6 V and at ff, 85 C, 3.0 V, the

@@ -145,7 +145,31 @@ the band.
 Results
 -------
 
-RESULTS
+The figures come from the sign-off run of ``.ci/run`` at commit ca61458 on the R/C-extracted netlist. Every
+corner and all 30 samples at tt converge.
+
+=============  ==========  ==========  ==========  ==========  =====================  =============  ========
+Corner         comp_mv     ramp_mv     ktc_mv      total_mv    ``ramp_capacitor_mv``  R (kohm)       retries
+=============  ==========  ==========  ==========  ==========  =====================  =============  ========
+tt             0.154       0.467       0.045       0.494       0.424                  14.8           0
+ss_hot         0.178       0.451       0.047       0.487       0.400                  17.6           0
+ff_cold        0.122       0.473       0.042       0.490       0.436                  12.4           1
+sf             0.160       0.454       0.043       0.483       0.412                  15.0           2
+fs             0.148       0.483       0.047       0.507       0.439                  14.5           2
+ss_cold_3v6    0.113       0.408       0.038       0.425       0.370                  13.2           2
+=============  ==========  ==========  ==========  ==========  =====================  =============  ========
+
+Each corner's worst crossing is B. Over the 30 samples at tt the totals run from 0.478 mV to 0.506 mV, the worst
+at sample 12, so ``input_noise`` holds with 0.494 mV to spare and ``input_noise_corners`` with 0.493 mV at fs.
+Of the 36 runs, 21 needed no retry, 10 one, 4 two and 1 three. The ramp source dominates at B, where it has
+integrated longest, and the reset path adds 8 % to 13 % to its term.
+
+At tt on the schematic (``python -m boats.noise --corner tt``) the comparator gives 0.178 mV, the ramp source
+0.470 mV and kT/C 0.045 mV at B, for a total of 0.505 mV, with R = 14.6 kohm. The same cell gave 0.465 mV before
+the reset path was in the ramp term.
+
+Each noise run prints the time of its ngspice processes to ``command.log``. At tt on the extracted netlist the
+search took TTSEARCH and the crossings TTCROSS in the two-core run of ``doc/ci_time.rst``.
 
 Checks against a second calculation
 -----------------------------------
@@ -190,4 +214,5 @@ Tail cut to a tenth
 entry expects ``spec:input_noise_corners`` to fail, six runs on the copy with the fault, since one corner past the
 row already shows the fault. The equation layer predicted 1.04 mV to 1.60 mV.
 
-TAILTENTH
+Under the fault the extracted cell gives 0.77 mV to 1.86 mV over the six corners, the largest at ss_hot, and four
+of the six are past the row, in the faults group of the same sign-off run.

@@ -28,8 +28,8 @@ RST runs at 1 MHz, asserted for 550 ns and low for 450 ns. While RST is asserted
 a reset level and OUT falls. When RST goes low, RAMP rises, crosses the window and stops at the top clamp. OUT
 rises a few nanoseconds after RAMP passes VIN, so the time from RST falling to OUT rising carries the sample.
 
-The levels below are the ramp testbench's on the extracted netlist at the six corners, from ``signoff run
-signoff/vtc.toml``.
+The levels below are the ramp testbench's on the R/C-extracted netlist at the six corners, from ``signoff run
+signoff/vtc.toml`` in ``.ci/run`` at commit ca61458.
 
 =====================  ==================
 Quantity               Over the corners
@@ -45,8 +45,8 @@ that the collectors sit about 0.6 V above E over the whole window. Its outputs, 
 a mirror load, then a common-source stage and two inverters.
 
 The noise testbench measures the input-referred noise at the crossing at A, mid-window and B, which the row
-``input_noise`` holds at 1.0 mV. On the schematic the worst over the corners and the 30 samples is 0.478 mV, most
-of it from the ramp source at B. ``doc/noise.rst`` gives the method and the figures.
+``input_noise`` holds at 1.0 mV. On the R/C-extracted netlist the worst over the corners and the 30 samples is
+0.507 mV at fs, most of it from the ramp source at B. ``doc/noise.rst`` gives the method and the figures.
 
 Without bias
 ------------
