@@ -4,7 +4,6 @@ import argparse
 import math
 import random
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,7 @@ from itertools import product
 from pathlib import Path
 
 from boats import noise
-from boats.ngspice import ERROR, KIT, corner_header, corner_libraries, environment, joined, pdk_root
+from boats.ngspice import ERROR, RunnerError, corner_header, corner_libraries, environment, joined, spice_folder
 from boats.spec import LIMITS, TARGETS, SpecError, read_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -313,13 +312,10 @@ def compose(bench: str, corner, netlist: Path, values: dict[str, float], lines: 
 
 def run_ngspice(folder: Path, deck: str, noise_sources: str | None = None) -> str:
     """One ngspice process on one thread in its own folder, beside the kit's .spiceinit; returns its output."""
-    init = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise JitterError(f"{init}: the kit's .spiceinit is missing")
-    if shutil.which("ngspice") is None:
-        raise JitterError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(init, folder / ".spiceinit")
+    try:
+        spice_folder(folder)
+    except RunnerError as error:
+        raise JitterError(str(error)) from None
     (folder / "deck.sp").write_text(deck)
     if noise_sources is not None:
         (folder / "sources.sp").write_text(noise_sources)

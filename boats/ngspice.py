@@ -84,6 +84,17 @@ def environment() -> dict[str, str]:
     return dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT)
 
 
+def spice_folder(folder: Path) -> None:
+    """A run folder with the kit's .spiceinit in it, for a deck beside it; fails where the kit or ngspice is missing."""
+    init = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise RunnerError(f"{init}: the kit's .spiceinit is missing")
+    if shutil.which("ngspice") is None:
+        raise RunnerError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(init, folder / ".spiceinit")
+
+
 def corner_libraries(corner: Corner) -> list[str]:
     models = pdk_root() / KIT / "libs.tech" / "ngspice" / "models"
     diode = {"ss": "dio_ss", "ff": "dio_ff"}.get(corner.process, "dio_tt")

@@ -5,7 +5,6 @@ import dataclasses
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from boats.ngspice import ERROR, KIT, corner_header, environment, joined, pdk_root
+from boats.ngspice import ERROR, KIT, RunnerError, corner_header, environment, joined, pdk_root, spice_folder
 from boats.spec import SpecError, read_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -506,13 +505,10 @@ def run_ngspice(folder: Path, name: str, deck: str, may_fail: re.Pattern | None 
     An error or a lost nodeset fails it, except that a run which stops at an error that may_fail matches returns
     what it wrote.
     """
-    init = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise NoiseError(f"{init}: the kit's .spiceinit is missing")
-    if shutil.which("ngspice") is None:
-        raise NoiseError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(init, folder / ".spiceinit")
+    try:
+        spice_folder(folder)
+    except RunnerError as error:
+        raise NoiseError(str(error)) from None
     (folder / f"{name}.sp").write_text(deck)
     start = time.monotonic()
     try:

@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan of the voltage-to-time cell went through a review of twelve findings and a second review of three cases,
-and the cell as built went through a review of three more findings, and the repair of the noise rows on the extracted
-cell has a table of its own. The tables keep each one with its fix and the
-testbench figure or run that shows it. Figures are read from ``build/signoff/vtc/report.json`` of ``signoff run
-signoff/vtc.toml`` on the R/C-extracted netlist, at the six corners and on 30 mismatch samples at tt, and for the row
-``hbt_vce_cold_samples`` on 30 samples at ss_cold_3v6. The rows named are those of ``signoff/vtc.toml`` and its locked
-limits. Work that a later part of the project covers names its row in ``signoff/pending``.
+and the cell as built went through a review of three more findings. The repair of the noise rows on the extracted
+cell has a table of its own. The tables keep each one with its fix and the testbench figure or run that shows it.
+Figures are read from ``build/signoff/vtc/report.json`` of ``signoff run signoff/vtc.toml`` on the R/C-extracted
+netlist, at the six corners and on 30 mismatch samples at tt, and for the row ``hbt_vce_cold_samples`` on 30 samples
+at ss_cold_3v6. The rows named are those of ``signoff/vtc.toml`` and its locked limits. Work that a later part of the
+project covers names its row in ``signoff/pending``.
 
 First review
 ------------

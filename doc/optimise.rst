@@ -70,7 +70,9 @@ Testbench
 A transient powers the cell up and runs six conversions at 1 MHz. The second ramp runs with VIN above the window,
 and the optimiser fits it over the window as the ramp testbench does. The next three conversions cross at mid-
 window, B and A. The noise runs take their nodesets where the fourth ramp crosses B, null the first stage by the
-noise testbench's secant steps, and write the same spectra as the noise testbench. The optimiser takes the noise at
+secant steps that the noise testbench used before its sweep (``tests/cases/noise/secant_search.sp``), and write the
+same spectra. The ramp term is integrated on the capacitor alone, without the reset path that the noise testbench
+carries it through, so the objective lies about 8 % below the sign-off figure (``miss:optimiser_reset_path``). The optimiser takes the noise at
 B alone, because B is the latest crossing and its ramp term the largest. A first form of this testbench, which ran
 all three levels, found the worst crossing at B at each of the five corners for the landed cell, and the noise
 testbench finds it at B at tt.
@@ -79,7 +81,8 @@ testbench finds it at B at tt.
 Figure                          How it is measured                                       Row's testbench
 ==============================  ======================================================  ============================
 ``noise.total_mv``              comparator, ramp and kT/C at B, from 1 kHz to 128 over   noise
-                                the window, as the noise testbench's post script
+                                the window, as ``total_capacitor_mv`` of the noise
+                                testbench
 ``ramp.nonlinearity_pct``       largest deviation from the best-fit line, second ramp    ramp
 ``ramp.window_ns``              time from A to B, second ramp                            ramp
 ``supply.current_ua``           mean over one period from the middle of a reset          supply
@@ -95,7 +98,8 @@ Figure                          How it is measured                              
 The area comes from the layout generator itself, which draws each candidate while its corners simulate. The figures
 are measured at each corner's own supply, and the rows are judged without samples. The testbench is shorter than
 the sign-off testbenches, so the chosen cell is signed off in full before it replaces the landed one. A test holds
-the testbench at tt against the noise testbench (noise at B within 3 %, window within 3 %) and the supply current
+the testbench at tt against the noise testbench (noise at B within 3 % of ``total_capacitor_mv``, window within
+3 %) and the supply current
 against the mirror ratios' branches (within 5 %).
 
 Searches

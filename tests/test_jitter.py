@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from boats import jitter, noise
+from boats import jitter, ngspice, noise
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "jitter"
@@ -293,6 +293,6 @@ def test_run_outside_its_counts_fails(tmp_path, ramps, workers, seed, says):
 def test_missing_tool_or_netlist_fails(tmp_path, monkeypatch):
     with pytest.raises(jitter.JitterError, match="no such netlist"):
         jitter.characterise(tmp_path / "missing.spice", "tt", 50, 4, 1, tmp_path)
-    monkeypatch.setattr(jitter.shutil, "which", lambda name: None)
+    monkeypatch.setattr(ngspice.shutil, "which", lambda name: None)
     with pytest.raises(jitter.JitterError, match="not on PATH"):
         jitter.run_ngspice(tmp_path / "run", "* deck\n.end\n")
