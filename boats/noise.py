@@ -30,21 +30,27 @@ GAIN_HZ = 1e3
 CAPACITANCE_HZ = 10e6
 
 # search along PATH
-# The null must lie inside the 60 mV that VIN sweeps about each level, and the noise analysis at the null must land
-# on the solution that the sweep followed, within 0.1 mV at the first stage's output and 1 % of the ramp current.
-RESIDUAL_MAX_V = 1e-4
+# VIN sweeps 60 mV either side of RAMP at each level, and the null must lie inside that.
+LEVELS_V = (1.1, 1.6, 2.1)
+LEVEL_MATCH_V = 1e-6
 OFFSET_MAX_V = 0.06
-CURRENT_AGREEMENT = 0.01
 
-# Gmin stepping on the extracted cell fails at some corners within ngspice's 50 iterations a step. A crossing whose
-# operating point fails is taken again with 400 iterations a step, which finds it there but takes about twice as
-# long, and then once more a little farther above its null.
-ATTEMPTS = ((3e-3, ""), (3e-3, "itl2=400"), (4.5e-3, "itl2=400"))
+# The DC reset level must lie within the 20 mV that the search holds RAMP about the transient's level, and agree
+# with it within this much, or the transient was not settled or the sweep followed another solution.
+RESET_AGREEMENT_V = 5e-3
 
 # The search's sweep passes the later stages' trip at each null, where a point can fail to follow from the last and
 # the fresh operating point that ngspice then tries can fail too. The sweep is run again with 400 iterations a point.
 SEARCHES = ("", ".option itl2=400\n")
+
+# crossings
+# Gmin stepping on the extracted cell fails at some corners within ngspice's 50 iterations a step. A crossing whose
+# operating point fails is taken again with 400 iterations a step, which finds it there but takes about twice as
+# long, and then once more a little farther above its null.
+ATTEMPTS = ((3e-3, ""), (3e-3, "itl2=400"), (4.5e-3, "itl2=400"))
 BIASES_V = tuple(bias for bias, _ in ATTEMPTS)
+
+# a failed operating point, and the line with which strict error handling then stops ngspice
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|operating point failed", re.I)
 STOPPED = re.compile(r"^ERROR: fatal error in ngspice, exit\(1\)$")
 
@@ -52,13 +58,11 @@ STOPPED = re.compile(r"^ERROR: fatal error in ngspice, exit\(1\)$")
 # the first stage's outputs, so the two agree on the output to a few tenths of a millivolt. The gain at 1 kHz must
 # match the sweep's slope, which a false operating point with the later stages at their trip does not.
 DIFFERENCE_AGREEMENT_V = 1e-3
+CURRENT_AGREEMENT = 0.01
 GAIN_AGREEMENT = 0.05
-LEVELS_V = (1.1, 1.6, 2.1)
-LEVEL_MATCH_V = 1e-6
 
-# The DC reset level must lie within the 20 mV that the search holds RAMP about the transient's level, and agree
-# with it within this much, or the transient was not settled or the sweep followed another solution.
-RESET_AGREEMENT_V = 5e-3
+# the optimiser's testbench ends its secant search within 0.1 mV of the null at the first stage's output
+RESIDUAL_MAX_V = 1e-4
 
 # nets the search carries as nodesets into each crossing, as the bench names them
 NODESET_NETS = ("comp_e", "comp_x", "comp_vg", "comp_c1", "comp_c2", "comp_o1", "comp_o2", "comp_pbf", "comp_t2",
@@ -556,7 +560,8 @@ def measure(netlist: Path, header: str, vdd: float, folder: Path, bench: str | N
 
     # search, again with 400 iterations a point where the sweep loses its way
     for attempt, options in enumerate(SEARCHES, 1):
-        (folder / "search.txt").unlink(missing_ok=True)
+        for stem in ("search.txt", "reset.txt"):
+            (folder / stem).unlink(missing_ok=True)
         _, finished = run_ngspice(folder, f"search_{attempt}", compose(text, header + options, netlist),
                                   OPERATING_POINT_FAILED if attempt < len(SEARCHES) else None)
         if finished:

@@ -136,7 +136,8 @@ def search_table(null_mv=(0.1, 0.1, 0.1), reset_level=0.946, resistance=15e3, vd
                                    for index, values in enumerate(rows))
 
 
-def write_search(folder, text):
+def write_search(folder, text, reset_level=0.946):
+    (folder / "reset.txt").write_text(f"reset_level = {reset_level}\n")
     path = folder / "search.txt"
     path.write_text(text)
     return path
@@ -289,7 +290,6 @@ def test_a_spectrum_with_a_zero_input_density_fails(tmp_path):
 
 def test_a_failed_operating_point_is_taken_again_farther_above_the_null(tmp_path, monkeypatch):
     (tmp_path / "cell.spice").write_text((CASES / "flat.spice").read_text())
-    (tmp_path / "reset.txt").write_text("reset_level = 0.946\n")
     write_search(tmp_path, search_table())
     runs = []
 
@@ -320,7 +320,6 @@ def test_a_failed_operating_point_is_taken_again_farther_above_the_null(tmp_path
 
 def test_three_failed_operating_points_fail_the_run(tmp_path, monkeypatch):
     (tmp_path / "cell.spice").write_text((CASES / "flat.spice").read_text())
-    (tmp_path / "reset.txt").write_text("reset_level = 0.946\n")
     write_search(tmp_path, search_table())
     def fake(folder, name, deck, may_fail=None):
         if name.startswith("search"):
@@ -335,7 +334,6 @@ def test_three_failed_operating_points_fail_the_run(tmp_path, monkeypatch):
 
 def test_a_lost_search_is_run_again_with_more_iterations(tmp_path, monkeypatch):
     (tmp_path / "cell.spice").write_text((CASES / "flat.spice").read_text())
-    (tmp_path / "reset.txt").write_text("reset_level = 0.946\n")
     searches = []
 
     def fake(folder, name, deck, may_fail=None):
