@@ -1,11 +1,5 @@
 * noise: input-referred noise at the crossing, at A, mid-window and B
 
-* One swept source, PATH, carries every condition of the search, so that one DC sweep follows the solution from
-* point to point. Each operating point of this cell on the extracted netlist needs gmin or source stepping, which
-* the sweep pays once. Along PATH the cell sits in reset with RAMP held 20 mV either side of the transient's reset
-* level (0 to 8), RST falls (8 to 48), RAMP moves to A (48 to 72), and VIN sweeps 60 mV either side of RAMP at A
-* (72 to 132), mid-window (232 to 292) and B (392 to 452), with RAMP moving between them in 5 mV steps. Coarser
-* steps let Newton fail between points, and each failure costs a fresh operating point.
 .param vdd=3.3 hold=1 path=0 reset_hint=0.95
 .param comp_e=0 comp_x=0 comp_vg=0 comp_c1=0 comp_c2=0 comp_o1=0 comp_o2=0 comp_pbf=0 comp_t2=0 comp_d1=0
 + comp_d2=0 comp_y=0 ramp_pbr=0 ramp_pcr=0 ramp_pbb=0 ramp_pbg=0 ramp_pcg=0 ramp_src=0 ramp_nl=0 ramp_vr=0
@@ -17,6 +11,11 @@ Ibias vdd ibias 5u
 Vup up 0 dc 1 pwl(0 0 1u 1)
 
 * conditions along PATH
+* One swept source carries every condition of the search, so that one DC sweep follows the solution from point to
+* point, since each fresh operating point of the extracted cell needs gmin or source stepping. RST is asserted with
+* RAMP held 20 mV either side of the transient's reset level (0 to 8), RST falls (8 to 48), RAMP moves to A (48 to
+* 72), and VIN sweeps 60 mV either side of RAMP at A (72 to 132), mid-window (232 to 292) and B (392 to 452), RAMP
+* moving between them in 5 mV steps. Coarser steps let Newton lose the solution between points.
 Vpath path 0 dc {path}
 Brst rst 0 v = v(vdd) * pwl(v(path), 0, 1, 8, 1, 48, 0, 452, 0)
 * pwl takes literal points alone, so the reset part is a step about the transient's level blended into the levels

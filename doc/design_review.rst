@@ -216,7 +216,8 @@ failed. The repair made the testbench a ``command`` bench and extracted the cell
    * - A run of the vce testbench at ss_cold_3v6 over 40 samples left ``reset_diode_current`` unmeasured, since
        its values of about 0.001 nA looked to signoff like figures without their unit's prefix.
      - ``reset_diode_na`` is listed in the vce bench's ``as_printed``.
-     - row ``reset_diode_current``.
+     - row ``reset_diode_current``; the same run (``signoff sim signoff/vtc.toml vce --corner ss_cold_3v6
+       --samples 40 --seed 21122027``) on the R/C-extracted cell measures it, 0.0014 nA at the nominal corner.
 
 Figures
 -------
