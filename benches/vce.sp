@@ -32,10 +32,10 @@ define hbt_vce(first, second, emitter, level) larger(larger(first - emitter, sec
 define hbt_vbe_reverse(base, emitter, level) larger(larger(emitter - base, emitter - level), level - emitter)
 
 * run 1: power-up at VIN = B with RST low, then ramps and reset edges at B, at mid-window and at A
-* The step is at most 10 ns, where the error control does not take smaller ones. On the R/C-extracted cell at tt,
-* ss_hot, ff_cold and ss_cold_3v6 every figure that a row judges moved by at most 0.15 % against 2 ns, and a run
-* took half the time.
-tran 10n 10u uic
+* The step is at most 5 ns, where the error control does not take smaller ones. On the R/C-extracted cell at tt,
+* ss_hot, ff_cold and ss_cold_3v6 every figure that a row judges moved by at most 0.12 % against 2 ns, and a run
+* took two thirds of the time. At 10 ns this run stopped at ss_hot with the step below 1e-20 s.
+tran 5n 10u uic
 let vce_q1 = v(xdut.xcomp.c1) - v(xdut.xcomp.e)
 let vce_q2 = v(xdut.xcomp.c2) - v(xdut.xcomp.e)
 let ramps_vce_max_v = vecmax(hbt_vce(v(xdut.xcomp.c1), v(xdut.xcomp.c2), v(xdut.xcomp.e), v(ramp)))
@@ -87,7 +87,7 @@ print vin_settled_b_na vin_settled_mid_na vin_settled_a_na
 * run 2: IBIAS open
 alterparam bias_on=0
 reset
-tran 10n 5u uic
+tran 5n 5u uic
 let open_vce_max_v = vecmax(hbt_vce(v(xdut.xcomp.c1), v(xdut.xcomp.c2), v(xdut.xcomp.e), v(ramp)))
 let open_vbe_reverse_max_v = vecmax(hbt_vbe_reverse(v(vin), v(xdut.xcomp.e), v(ramp)))
 let vce_max_v = open_vce_max_v
@@ -108,7 +108,7 @@ alterparam vin_end=0.9
 alterparam vin_slew=1u
 alterparam rst_delay=7u
 reset
-tran 10n 10u uic
+tran 5n 10u uic
 let low_vce_max_v = vecmax(hbt_vce(v(xdut.xcomp.c1), v(xdut.xcomp.c2), v(xdut.xcomp.e), v(ramp)))
 let low_vbe_reverse_max_v = vecmax(hbt_vbe_reverse(v(vin), v(xdut.xcomp.e), v(ramp)))
 let vce_max_v = low_vce_max_v
