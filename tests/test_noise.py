@@ -166,6 +166,13 @@ def test_the_cubic_finds_the_null_where_a_line_misses():
     assert noise.root(scale, values, 2) == pytest.approx(5.3, abs=1e-5)
 
 
+def test_a_null_just_inside_the_search_passes(tmp_path):
+    path = write_search(tmp_path, search_table(null_mv=(0.1, 56.5, -59.0)))
+    table = noise.read_search(path)
+    assert noise.find_null(table, 1.6, path).offset == pytest.approx(56.5e-3, abs=2e-7)
+    assert noise.find_null(table, 2.1, path).offset == pytest.approx(-59.0e-3, abs=1e-6)
+
+
 @pytest.mark.parametrize("null_mv, message", [
     ((0.1, 61.0, 0.1), "beyond the search's 60 mV"),
     ((0.1, 0.1, -61.0), "beyond the search's 60 mV"),
@@ -350,6 +357,22 @@ def test_a_lost_search_is_run_again_with_more_iterations(tmp_path, monkeypatch):
     with pytest.raises(noise.NoiseError, match="stop after the search"):
         noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
     assert searches == [("search_1", False, True), ("search_2", True, False)]
+
+
+@pytest.mark.parametrize("hint, fails", [(0.946 + 0.0051, True), (0.946 - 0.0051, True), (0.946 + 0.0049, False)])
+def test_the_reset_levels_of_the_transient_and_the_sweep_must_agree(tmp_path, monkeypatch, hint, fails):
+    (tmp_path / "cell.spice").write_text((CASES / "flat.spice").read_text())
+
+    def fake(folder, name, deck, may_fail=None):
+        if name.startswith("search"):
+            write_search(folder, search_table(), reset_level=hint)
+            return "", True
+        raise noise.NoiseError("stop after the search")
+
+    monkeypatch.setattr(noise, "run_ngspice", fake)
+    monkeypatch.setattr(noise, "renamed", lambda text, cell: (text, {}))
+    with pytest.raises(noise.NoiseError, match="from the transient's" if fails else "stop after the search"):
+        noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
 
 
 # node names of the netlist in hand
