@@ -223,7 +223,7 @@ Figures
 -------
 
 The worst value of each row above, on the R/C-extracted netlist, from ``signoff run signoff/vtc.toml`` in
-``.ci/run`` at commit ca61458: at the six corners, and over the 30 mismatch samples at tt, and at ss_cold_3v6 where
+``.ci/run`` at commit 1f268e8: at the six corners, and over the 30 mismatch samples at tt, and at ss_cold_3v6 where
 a row draws them there.
 
 ==============================  =======  =======================  ==============================
@@ -232,7 +232,7 @@ Row                             Finding  Worst corner             Worst sample
 ``last_stage_low``              1        0.059 V at ss_hot        0.045 V
 ``last_stage_high``             1        0.025 V at sf            0.020 V
 ``out_toggles``                 1        5 at every corner        5 in every sample
-``pair_vce_in_window``          2        0.532 V at sf            0.528 V
+``pair_vce_in_window``          2        0.533 V at sf            0.528 V
 ``hbt_vce``                     3, 13    1.095 V at ss_cold_3v6   1.000 V at tt, 1.102 V at ss_cold_3v6
 ``hbt_reverse_vbe``             4        0.958 V at ff_cold       0.902 V
 ``ramp_nonlinearity``           6, 10    0.038 % at ss_hot        0.032 %

@@ -123,7 +123,7 @@ shape over the gain, the fitted ramp source through the reset path and the capac
 Results at tt
 -------------
 
-The figures come from ``make characterise``, 200 ramps on the schematic's netlist at tt.
+The figures come from ``make characterise`` at commit 50a6a37, 200 ramps on the schematic's netlist at tt.
 
 ===============================================  ============  ==============
 Static case                                      Value         Ratio

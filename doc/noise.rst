@@ -145,7 +145,7 @@ the band.
 Results
 -------
 
-The figures come from the sign-off run of ``.ci/run`` at commit ca61458 on the R/C-extracted netlist. Every
+The figures come from the sign-off run of ``.ci/run`` at commit 1f268e8 on the R/C-extracted netlist. Every
 corner and all 30 samples at tt converge.
 
 =============  ==========  ==========  ==========  ==========  =====================  =============  ========
@@ -169,7 +169,7 @@ At tt on the schematic (``python -m boats.noise --corner tt``) the comparator gi
 the reset path was in the ramp term.
 
 Each noise run prints the time of its ngspice processes to ``command.log``. At tt on the extracted netlist the
-search took TTSEARCH and the crossings TTCROSS in the two-core run of ``doc/ci_time.rst``.
+search took 5.9 s and the crossings 8.6 s in the two-core run of ``doc/ci_time.rst``.
 
 Checks against a second calculation
 -----------------------------------

@@ -29,7 +29,7 @@ a reset level and OUT falls. When RST goes low, RAMP rises, crosses the window a
 rises a few nanoseconds after RAMP passes VIN, so the time from RST falling to OUT rising carries the sample.
 
 The levels below are the ramp testbench's on the R/C-extracted netlist at the six corners, from ``signoff run
-signoff/vtc.toml`` in ``.ci/run`` at commit ca61458.
+signoff/vtc.toml`` in ``.ci/run`` at commit 1f268e8.
 
 =====================  ==================
 Quantity               Over the corners
