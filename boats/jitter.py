@@ -534,11 +534,8 @@ def ramp_expected(ramp: Source, reference: Reference, resistance: float) -> floa
     grid = [10 ** (index / 200) for index in range(0, 200 * 10 + 61)]
     weighted = []
     for frequency in grid:
-        omega = 2 * math.pi * frequency
-        level = resistance / (1 + 1j * omega * resistance * capacitance)
-        integrated = (complex(math.cos(omega * time), math.sin(omega * time)) - 1) / (1j * omega * capacitance)
         weighted.append((frequency, ramp.density(frequency) * sinc(math.pi * frequency * reference.step) ** 4
-                         * abs(level + integrated) ** 2))
+                         * noise.reset_kernel(frequency, time, capacitance, resistance, capacitance)))
     return noise.integrate(weighted, grid[0], grid[-1]) + ramp.slow * (time / capacitance + resistance) ** 2
 
 

@@ -101,7 +101,6 @@ class Measurement:
     reset_level: float
     reset_resistance: float
     crossings: tuple[Crossing, ...]
-    transient_reset_level: float = math.nan
     retries: int = 0
 
 
@@ -135,14 +134,10 @@ def integrate(points: list[tuple[float, float]], low: float, high: float) -> flo
     return math.fsum((f1 - f0) * (y0 + y1) / 2 for (f0, y0), (f1, y1) in zip(table, table[1:]))
 
 
-def kernel(frequency: float, time: float, capacitance: float) -> float:
-    """Weight of a current noise density at f after integrating it on C for a time T."""
-    return math.sin(math.pi * frequency * time) ** 2 / (math.pi * frequency * capacitance) ** 2
-
-
 def reset_kernel(frequency: float, time: float, capacitance: float, resistance: float,
                  reset_capacitance: float) -> float:
-    """As kernel, with the same current also flowing through the reset path before RST falls.
+    """Weight of a current noise density at f after integrating it on C for a time T, with the same current
+    flowing through the reset path before RST falls.
 
     During reset the current raises RAMP through the path's resistance in parallel with the node's capacitance, and
     from the release it is integrated on the capacitor, so noise slower than a conversion moves the crossing by
@@ -605,7 +600,7 @@ def measure(netlist: Path, header: str, vdd: float, folder: Path, bench: str | N
     crossings = [found[index] for index in sorted(found)]
     if not reset_level < crossings[0].level:
         raise NoiseError(f"{folder}: reset level {reset_level:g} V is not below the lowest crossing")
-    return Measurement(reset_level, resistance, tuple(crossings), hint, attempt - 1 + run - 1)
+    return Measurement(reset_level, resistance, tuple(crossings), attempt - 1 + run - 1)
 
 
 def read_spectra(folder: Path, index: int, null: Null) -> Crossing:
