@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy
 
+from boats import wave
 from boats.ngspice import ERROR, KIT, RunnerError, corner_header, environment, joined, pdk_root, spice_folder
 from boats.spec import SpecError, read_spec
 
@@ -185,25 +186,9 @@ def read_values(path: Path, keys: tuple[str, ...]) -> dict[str, float]:
 def read_table(path: Path, names: tuple[str, ...]) -> dict[str, numpy.ndarray]:
     """Columns of a wrdata file written with wr_vecnames and wr_singlescale, the scale first."""
     try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except OSError:
-        raise NoiseError(f"{path}: the bench wrote no such file") from None
-    if not lines:
-        raise NoiseError(f"{path}: empty file")
-    header = [word.lower() for word in lines[0].split()]
-    wanted = [name.lower() for name in names]
-    if header[1:] != wanted:
-        raise NoiseError(f"{path}: columns {' '.join(header)}, not the scale and {' '.join(wanted)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(header):
-            raise NoiseError(f"{path}:{number}: garbled line {line!r}")
-        rows.append([_number(path, word) for word in words])
-    if len(rows) < 2:
-        raise NoiseError(f"{path}: fewer than 2 rows")
-    columns = numpy.array(rows).T
-    return {"scale": columns[0], **dict(zip(names, columns[1:]))}
+        return wave.read_table(path, names)
+    except wave.WaveError as error:
+        raise NoiseError(str(error)) from None
 
 
 def read_spectrum(path: Path) -> tuple[tuple[float, float], ...]:

@@ -1,0 +1,34 @@
+* delay: comparator delay and RST-to-OUT time at nine input levels over the window
+
+.param vdd=3.3
+
+* supplies come up with every node at 0 V, because the HBT self-heating model defeats a plain operating point
+Vdd vdd 0 pwl(0 0 1u 0 2u {vdd})
+Ibias vdd ibias 5u
+Vrst rst 0 pulse(0 {vdd} 2u 2n 2n 548n 1u)
+xdut vdd 0 ibias vin rst ramp out vtc
+Cout out 0 50f
+
+* The first conversion after power-up runs with VIN 0.15 V above B, so that RAMP rises to the clamp and the first
+* measured ramp starts from a cycle held there. Then VIN steps from A to B in eighths of the window, 300 ns into
+* each reset, where RAMP has settled at its reset level. An earlier step would pass VIN below the falling RAMP and
+* raise OUT in the reset.
+Vin vin 0 pwl(0 0 1u 2.25 3.30u 2.25 3.31u 1.1 4.30u 1.1 4.31u 1.225 5.30u 1.225 5.31u 1.35 6.30u 1.35 6.31u
++ 1.475 7.30u 1.475 7.31u 1.6 8.30u 1.6 8.31u 1.725 9.30u 1.725 9.31u 1.85 10.30u 1.85 10.31u 1.975 11.30u 1.975
++ 11.31u 2.1)
+
+* OUT rises within one 2 ns step at the default error control, which scatters the timed delays by 1 ns. Gear
+* integration with trtol=1 follows the edge, and at a 10 ns step it gives the nine delays of a 0.2 ns step within
+* 0.02 ns on the R/C-extracted cell at tt in two thirds of the 2 ns run's time.
+.options method=gear trtol=1
+
+.control
+set num_threads=1
+tran 10n 12.1u 3u uic
+
+* the post script times RST, RAMP and OUT in each of the nine ramps
+set wr_vecnames
+set wr_singlescale
+wrdata delay.txt v(vdd) v(rst) v(vin) v(ramp) v(out)
+.endc
+.end

@@ -72,5 +72,5 @@ in the documents that name them.
 
 | Command | What it runs |
 |---|---|
-| `signoff sim signoff/vtc_crossings.toml ramp vce supply --corner cross_ss_cold_3v0,cross_ff_hot_3v0,cross_ss_rc_bcs,cross_ff_rc_wcs --samples 0` | the crossings of the corner ranges |
+| `signoff sim signoff/vtc_crossings.toml ramp vce supply delay startup --corner cross_ss_cold_3v0,cross_ff_hot_3v0,cross_ss_rc_bcs,cross_ff_rc_wcs --samples 0` | the crossings of the corner ranges |
 | `make study-pnp` | the clamp and VIN junctions as the kit's vertical PNP |
