@@ -18,9 +18,9 @@ Vin vin 0 pwl(0 0 1u 2.25 3.30u 2.25 3.31u 1.1 4.30u 1.1 4.31u 1.225 5.30u 1.225
 + 11.31u 2.1)
 
 * OUT rises within one 2 ns step at the default error control, which scatters the timed delays by 1 ns. Gear
-* integration with trtol=1 follows the edge, and at a 10 ns step it gives the nine delays of a 0.2 ns step within
-* 0.02 ns on the R/C-extracted cell at tt in two thirds of the 2 ns run's time.
-.options method=gear trtol=1
+* integration with trtol=1 follows the edge, and at a 10 ns step the nine delays lie within 0.03 ns of a 0.2 ns
+* run's on the R/C-extracted cell at tt (doc/delay.rst). KLU halves the run.
+.options method=gear trtol=1 klu
 
 .control
 set num_threads=1

@@ -11,6 +11,9 @@ Vrst rst 0 pulse(0 {vdd} 2u 2n 2n 548n 1u)
 xdut vdd 0 ibias vin rst ramp out vtc
 Cout out 0 50f
 
+* KLU in place of the default sparse solver halves the run on the R/C-extracted cell (doc/ci_time.rst)
+.options klu
+
 .control
 set num_threads=1
 tran 2n 5u 4u uic

@@ -14,8 +14,9 @@ Vpower rst clock pwl(0 0 1u 0 2u {vdd} 2.55u {vdd} 2.552u 0)
 Vclock clock 0 pulse(0 {vdd} 3u 2n 2n 548n 1u)
 
 * Gear integration with trtol=1 follows the OUT edges, as in the delay testbench. At a 10 ns step the ff_cold run
-* stopped 100 ns into the second reset with the step below 1e-20 s in QD, so the step is at most 5 ns.
-.options method=gear trtol=1
+* stopped 100 ns into the second reset with the step below 1e-20 s in QD, so the step is at most 5 ns. KLU halves
+* the run.
+.options method=gear trtol=1 klu
 
 .control
 set num_threads=1

@@ -21,8 +21,8 @@ Xreplica replica replica emitter 0 npn13G2 Nx=1
 Vreplica emitter 0 0
 
 * Hold reltol at 1e-4: at the default one mismatch sample at ss_cold_3v6 stops at the first RST edge with IBIAS
-* open, the time step falling below 1e-20 s in Q1.
-.options reltol=1e-4
+* open, the time step falling below 1e-20 s in Q1. KLU halves the run (doc/ci_time.rst).
+.options reltol=1e-4 klu
 
 .control
 set num_threads=1

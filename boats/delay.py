@@ -2,9 +2,7 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
-import os
 import sys
-from pathlib import Path
 
 import numpy
 
@@ -128,20 +126,14 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        path = args.wave
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise DelayError("no wave file given and SIGNOFF_DIR is not set")
-            path = os.path.join(folder, "delay.txt")
+        path = wave.bench_file(args.wave, "delay.txt")
         low, high = read_window(args.targets)
-        figures = measure(wave.read_table(Path(path), COLUMNS), low, high, path)
+        figures = measure(wave.read_table(path, COLUMNS), low, high, str(path))
     except (DelayError, RampError, wave.WaveError) as error:
         print(f"boats.delay: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.9g}")
+    wave.print_figures(figures)
     return 0
 
 

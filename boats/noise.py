@@ -154,12 +154,9 @@ def reset_kernel(frequency: float, time: float, capacitance: float, resistance: 
 
 def _number(path: Path, text: str) -> float:
     try:
-        value = float(text)
-    except ValueError:
-        raise NoiseError(f"{path}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise NoiseError(f"{path}: {text} is not finite")
-    return value
+        return wave.number(path, text)
+    except wave.WaveError as error:
+        raise NoiseError(str(error)) from None
 
 
 def read_values(path: Path, keys: tuple[str, ...]) -> dict[str, float]:

@@ -1,10 +1,8 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import tomllib
-from pathlib import Path
 
 import numpy
 
@@ -113,21 +111,15 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        path = args.wave
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise StartupError("no wave file given and SIGNOFF_DIR is not set")
-            path = os.path.join(folder, "startup.txt")
+        path = wave.bench_file(args.wave, "startup.txt")
         low, high = read_window(args.targets)
         bits = read_bits(args.targets)
-        figures = measure(wave.read_table(Path(path), COLUMNS), low, high, bits, path)
+        figures = measure(wave.read_table(path, COLUMNS), low, high, bits, str(path))
     except (StartupError, RampError, wave.WaveError) as error:
         print(f"boats.startup: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.9g}")
+    wave.print_figures(figures)
     return 0
 
 

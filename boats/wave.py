@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import math
+import os
 from pathlib import Path
 
 import numpy
@@ -10,7 +11,7 @@ class WaveError(Exception):
     """One line naming the file at fault."""
 
 
-def _number(path: Path, text: str) -> float:
+def number(path: Path, text: str) -> float:
     try:
         value = float(text)
     except ValueError:
@@ -37,11 +38,11 @@ def read_table(path: Path, names: tuple[str, ...]) -> dict[str, numpy.ndarray]:
 
     # rows
     rows = []
-    for number, line in enumerate(lines[1:], 2):
+    for line_number, line in enumerate(lines[1:], 2):
         words = line.split()
         if len(words) != len(header):
-            raise WaveError(f"{path}:{number}: garbled line {line!r}")
-        rows.append([_number(path, word) for word in words])
+            raise WaveError(f"{path}:{line_number}: garbled line {line!r}")
+        rows.append([number(path, word) for word in words])
     if len(rows) < 2:
         raise WaveError(f"{path}: fewer than 2 rows")
     columns = numpy.array(rows).T
@@ -54,3 +55,18 @@ def crossings(times: numpy.ndarray, values: numpy.ndarray, level: float, rising:
     steps = numpy.flatnonzero(~above[:-1] & above[1:])
     start, end = values[steps], values[steps + 1]
     return times[steps] + (level - start) * (times[steps + 1] - times[steps]) / (end - start)
+
+
+def bench_file(given: str | None, name: str) -> Path:
+    """The file that a post script reads: the one given, or the bench's own in signoff's run folder."""
+    if given is not None:
+        return Path(given)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveError("no wave file given and SIGNOFF_DIR is not set")
+    return Path(folder) / name
+
+
+def print_figures(figures: dict[str, float]) -> None:
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}")

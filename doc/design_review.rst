@@ -28,8 +28,8 @@ First review
      - First-stage loads to VSS near 0.3 V, a PMOS-pair second stage with a mirror load, and an NMOS common-source
        stage with rail-to-rail output ahead of the inverters.
      - supply testbench, rows ``last_stage_low``, ``last_stage_high`` and ``out_toggles`` at every corner and their
-       ``_samples`` rows over the mismatch samples. OUT in the delay testbench waits for
-       ``vtc:spec:delay_spread``.
+       ``_samples`` rows over the mismatch samples. Delay testbench, rows ``out_toggles_delay`` and
+       ``out_toggles_delay_samples``, one OUT edge in each of nine conversions from A to B.
    * - 2
      - serious
      - An hv-NMOS cascode with its body on VSS needs a gate above a 3.0 V supply at VIN = B and 85 C, so the pair
@@ -37,8 +37,8 @@ First review
      - Folded cascode of hv-PMOS devices in wells of their own, body on source, gates bootstrapped from E.
      - vce testbench, ``vce_window_min_v``, rows ``pair_vce_in_window`` (corners) and
        ``pair_vce_in_window_samples``. The equation layer's headroom rows ``fold_at_b``, ``vce_at_a``,
-       ``cascode_drain`` and ``tail_at_a`` at every corner (``make equations``). The delay spread at ss_hot waits
-       for ``vtc:spec:delay_spread``.
+       ``cascode_drain`` and ``tail_at_a`` at every corner (``make equations``). The delay testbench's
+       ``spread_ns`` at ss_hot, row ``delay_spread_corners``.
    * - 3
      - serious
      - With VIN = A, a reset edge while RAMP is high lets the off HBT's collector float and its VCE peak near 2 V.
@@ -56,8 +56,9 @@ First review
      - serious
      - A 350 ns ramp phase from a 0.7 V reset level reaches B too late for inputs near B.
      - RST high 550 ns and low 450 ns; reset level at least 0.9 V; slope at least 4.5 V/us.
-     - ``rst_to_out_ns`` of the delay testbench, pending as ``vtc:spec:rst_to_out``. The reset levels and slopes
-       at the crossings are in the run of ``signoff/vtc_crossings.toml``.
+     - ``rst_to_out_ns`` of the delay testbench at VIN = B, rows ``rst_to_out`` (samples) and
+       ``rst_to_out_corners``, and at the crossings in the run of ``signoff/vtc_crossings.toml``
+       (*Delay and start-up testbenches*, "Crossings").
    * - 6
      - serious
      - A MOS top clamp conducts 17 % of the ramp current at B at ff and 85 C and moves 0.27 V when cold.
@@ -94,7 +95,8 @@ First review
      - minor
      - A large bootstrap current collapses near B at ss_hot and moves the pair current.
      - I_s is 1.0 uA, 5 % of the tail.
-     - vce testbench rows above; the delay spread at ss_hot waits for ``vtc:spec:delay_spread``.
+     - vce testbench rows above; the delay testbench's ``spread_ns`` at ss_hot, row ``delay_spread_corners``,
+       and over the samples, row ``delay_spread``.
    * - 12
      - minor
      - With a large I_s and the tail cut to a tenth, E rises above both bases and the pair carries nothing, so the
@@ -119,11 +121,14 @@ Second review
    * - 1
      - Current of the E-to-RAMP diode during reset at 85 C with VIN = B moves the ramp's start with VIN.
      - Held at the sign-off corners: the reset level rises to 1.0 V at ss_hot, where the diode carries 5.5 nA at
-       the end of a reset. At the ff, 85 C, 3.0 V crossing the reset level is 0.95 V and the diode carries 388 nA;
-       that case is listed as ``miss:reset_diode_ff_hot``.
+       the end of a reset. At the ff, 85 C, 3.0 V crossing the diode carries 388 nA and lifts the
+       reset level with VIN, to 0.95 V with VIN 0.15 V above B in the ramp testbench; that case is listed as
+       ``miss:reset_diode_ff_hot``.
      - vce testbench, ``reset_diode_na``, row ``reset_diode_current`` at every corner and in
-       ``signoff/vtc_crossings.toml``. The straight-line error of RST-to-OUT over nine inputs waits for the delay
-       testbench.
+       ``signoff/vtc_crossings.toml``. The delay testbench's straight-line error of RST-to-OUT over nine inputs,
+       rows ``conversion_nonlinearity`` and ``conversion_nonlinearity_samples``. At the ff, 85 C, 3.0 V crossing
+       it is 0.387 %, since the reset level at VIN = B stands 6.2 mV above its level at the other inputs, so the
+       miss keeps both figures.
    * - 2
      - With VIN at 0.9 V or 0 V and RAMP at the clamp, the VIN side's reverse VBE passes 1.0 V.
      - Fixed with DV, a junction diode from E to VIN. An HBT diode there would itself be reverse biased by VIN - E,

@@ -11,13 +11,13 @@ each corner, ``boats/devices.sp``, in which every device sits alone at the bias 
 Running it
 ----------
 
-=============================  ==================================================================================
-Command                        What it does
-=============================  ==================================================================================
-``make equations``             makes the virtual environment if needed and runs ``python -m boats equations``
-``python3 -m boats equations`` prints the system numbers, the branch currents, every figure at each corner with its
-                               formula, and the limits with their worst corner
-=============================  ==================================================================================
+===============================  ==================================================================================
+Command                          What it does
+===============================  ==================================================================================
+``make equations``               makes the virtual environment if needed and runs ``python -m boats equations``
+``python3 -m boats equations``   prints the system numbers, the branch currents, every figure at each corner with its
+                                 formula, and the limits with their worst corner
+===============================  ==================================================================================
 
 Options select other files (``--limits``, ``--targets``, ``--sizes``), some corners (``--corner tt,ss_hot``) and a
 folder that keeps the device runs (``--keep``). The command takes about 5 s for the six corners on this machine. It

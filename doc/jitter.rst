@@ -23,9 +23,9 @@ noise           held at each level  low, and high for   the spectra, gain, capac
                                     the reset level     noise testbench (``doc/noise.rst``) at the corner
 settling        held, or free       low, or high        node voltages after a 4 us power-up from 0 V, used as
                                                         nodesets for the operating points of the other runs
-response        held 3 mV above    low                 the first stage's response to VIN from 1 kHz to 2 GHz
+response        held 3 mV above     low                 the first stage's response to VIN from 1 kHz to 2 GHz
                 the null
-static          held 3 mV above    low                 4 us of the first stage's output with the noise sources on
+static          held 3 mV above     low                 4 us of the first stage's output with the noise sources on
                 the null
 probe           free                falls at 100 ns     two ramps without noise, one with 10 nA into RAMP
 ramps           free                falls at 100 ns     one conversion each, with its own draw of the sources

@@ -33,7 +33,7 @@ Step          What the testbench does
               held RAMP from the holding source, each from 1 kHz to 2 GHz
 ============  =========================================================================================
 
-===========  ===================================================================================
+===========  ===========================================================================================
 PATH         Conditions
 ===========  ===========================================================================================
 0 to 8       RST asserted, RAMP held from 20 mV below to 20 mV above the transient's reset level
@@ -102,7 +102,7 @@ kT/C                with C the RAMP node's capacitance at A, at the corner's tem
 reset path          R, the change of the reset level with the held RAMP's current, from the sweep
 ==================  =====================================================================================
 
-The kernel of the ramp source is
+The kernel of the ramp source is::
 
     | R / (1 + j w R C_A) + (exp(j w T) - 1) / (j w C) |^2
 
@@ -115,25 +115,25 @@ slower than a conversion moves the crossing by R + T/C per ampere, which at tt i
 Figures
 -------
 
-=====================  ======================================================================================
-Figure                 Meaning
-=====================  ======================================================================================
-``total_mv``           root sum of squares at the worst of the three crossings, judged by ``input_noise`` and
-                       ``input_noise_corners``
-``comp_mv``            comparator term at that crossing
-``ramp_mv``            ramp source term at that crossing, through the reset path and the capacitor
-``ramp_capacitor_mv``  the same on the capacitor alone, from the reset level
-``total_capacitor_mv`` the total with that ramp term, as the optimiser's testbench takes it
-``ktc_mv``             kT/C
-``worst_level_v``      the level of that crossing
-``window_ns``          window from the measured slopes
-``band_high_mhz``      top of the noise band
-``reset_level_v``      the DC reset level
-``reset_path_kohm``    R
-``retries``            operating points and searches taken again
-``total_low_mv``       the total at A, and likewise ``_mid`` and ``_high``, with ``comp_``, ``ramp_`` and
-                       ``offset_`` at each level; the offset is the null's
-=====================  ======================================================================================
+=======================  ======================================================================================
+Figure                   Meaning
+=======================  ======================================================================================
+``total_mv``             root sum of squares at the worst of the three crossings, judged by ``input_noise`` and
+                         ``input_noise_corners``
+``comp_mv``              comparator term at that crossing
+``ramp_mv``              ramp source term at that crossing, through the reset path and the capacitor
+``ramp_capacitor_mv``    the same on the capacitor alone, from the reset level
+``total_capacitor_mv``   the total with that ramp term, as the optimiser's testbench takes it
+``ktc_mv``               kT/C
+``worst_level_v``        the level of that crossing
+``window_ns``            window from the measured slopes
+``band_high_mhz``        top of the noise band
+``reset_level_v``        the DC reset level
+``reset_path_kohm``      R
+``retries``              operating points and searches taken again
+``total_low_mv``         the total at A, and likewise ``_mid`` and ``_high``, with ``comp_``, ``ramp_`` and
+                         ``offset_`` at each level; the offset is the null's
+=======================  ======================================================================================
 
 The driver fails the run when a file is missing or garbled, when a value is not a finite number, when the sweep's
 table lacks a column or a row, when the held RAMP's current in reset does not change sign exactly once or rises

@@ -126,7 +126,12 @@ The rows that the testbench does not measure are left to sign-off and listed in 
 ===============================  ===================================================================================
 Row                              Reason
 ===============================  ===================================================================================
-``delay_spread``, ``rst_to_out``  the delay testbench is not written yet
+``delay_spread``,                the testbench runs neither the delay testbench's nine conversions nor the start-up
+``rst_to_out``,                  testbench's power-up
+``conversion_nonlinearity``,
+``out_toggles_delay``,
+``startup_lost`` and their
+copies
 ``hbt_vce_cold_samples``         its corner, ss_cold_3v6, is not among the optimiser's
 ``open_bias_supply``,            the testbench runs no conversion with IBIAS open
 ``open_bias_out_low``

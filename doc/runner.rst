@@ -193,7 +193,7 @@ candidate testbench, one process each                          38.3 s       47.9
 candidate testbench, ratio                                     1.67         1.43
 candidate testbench, per candidate and corner                  0.57 s       0.84 s
 supply transient, batch                                        197.9 s      254.9 s
-supply transient, one process each                            220.2 s      242.2 s
+supply transient, one process each                             220.2 s      242.2 s
 supply transient, ratio                                        1.11         0.95
 supply transient, per candidate and corner                     4.95 s       6.37 s
 =============================================================  ===========  ===========

@@ -35,15 +35,15 @@ comparator noise share checks it rather than sets it. With a free tail the noise
 5 uA unit, at which the comparator's speed is not known. The folding sources, the bootstrap and the loads follow
 from the tail.
 
-==============  =============================================================================================
-Devices         Rule
-==============  =============================================================================================
-MPF1, MPF2      one unit over the tail, so each cascode conducts and the reset diode's current is covered
-MPS (bootstrap) length at the unit's width for I_s, the lesser of ``bootstrap_max_ua`` and
-                ``bootstrap_share`` of the tail, plus the replica sink's current, rounded up to whole um
-RS              whole stripes of the measured rppd stripe for I_s R_s = ``collector_offset_v``
-RL1, RL2        length for I_cascode R_L = ``load_level_v`` at balance, in 0.5 um steps
-==============  =============================================================================================
+================  =============================================================================================
+Devices           Rule
+================  =============================================================================================
+MPF1, MPF2        one unit over the tail, so each cascode conducts and the reset diode's current is covered
+MPS (bootstrap)   length at the unit's width for I_s, the lesser of ``bootstrap_max_ua`` and
+                  ``bootstrap_share`` of the tail, plus the replica sink's current, rounded up to whole um
+RS                whole stripes of the measured rppd stripe for I_s R_s = ``collector_offset_v``
+RL1, RL2          length for I_cascode R_L = ``load_level_v`` at balance, in 0.5 um steps
+================  =============================================================================================
 
 Every other device keeps the size and note that the sizes file gives it, which are the unit rules of the
 hand sizing. The rules are the ``[sizing]`` table of ``design/vtc.targets.toml``.

@@ -40,6 +40,20 @@ Window, A to B         174 ns to 220 ns
 Top clamp              2.73 V to 3.00 V
 =====================  ==================
 
+The conversion itself is timed by the delay and start-up testbenches (``doc/delay.rst``), in the same sign-off run
+at commit d3de008.
+
+==============================  =========================  =========================
+Quantity                        Over the corners           Over the samples at tt
+==============================  =========================  =========================
+Delay, RAMP = VIN to OUT        14.9 ns to 15.8 ns         13.8 ns to 17.0 ns
+Delay spread over the window    0.120 ns to 0.201 ns       0.102 ns to 0.162 ns
+RST falling to OUT at B         224.6 ns to 260.3 ns       223.9 ns to 260.3 ns
+Straight-line error             0.042 % to 0.078 %         0.029 % to 0.069 %
+Conversions lost at power-up    0, and 1 at ss_hot and     0
+                                ss_cold_3v6
+==============================  =========================  =========================
+
 The first stage is an npn13G2 pair on a 20 uA tail with a folded cascode whose gates follow the emitter node E, so
 that the collectors sit about 0.6 V above E over the whole window. Its outputs, near 0.3 V, drive a PMOS pair with
 a mirror load, then a common-source stage and two inverters.

@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -35,6 +36,22 @@ def run_deck(folder, body, name="deck"):
     assert done.returncode == 0, output[-3000:]
     assert not re.search(r"(?mi)^(error|.*failed!|.*aborted)", output), output[-3000:]
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+.\deE]+)", output)}
+
+
+def run_module(module, *args, env=None):
+    """A post script as signoff runs it, from the project's root."""
+    return subprocess.run([sys.executable, "-m", module, *args], cwd=ROOT, capture_output=True, text=True, env=env,
+                          timeout=60)
+
+
+def spoiled(path, spoil):
+    """The file with its lines passed through spoil."""
+    path.write_text("\n".join(spoil(path.read_text().splitlines())) + "\n")
+    return path
+
+
+def without_run_folder():
+    return {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
 
 
 @pytest.fixture(scope="session")

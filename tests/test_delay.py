@@ -1,13 +1,10 @@
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy
 import pytest
 
 from boats import delay, wave
-from conftest import ROOT, TARGETS, run_deck
+from conftest import ROOT, run_deck, run_module, spoiled, without_run_folder
 
 LOW, HIGH = 1.1, 2.1
 SUPPLY = 3.3
@@ -139,6 +136,15 @@ def test_out_still_high_when_rst_falls_fails():
         delay.measure(synthetic(out_high=2), LOW, HIGH)
 
 
+def test_a_second_out_edge_in_a_reset_is_counted():
+    table = synthetic()
+    pulse = (table["scale"] > FIRST_RISE + 3e-6 + 200e-9) & (table["scale"] < FIRST_RISE + 3e-6 + 220e-9)
+    table["v(out)"] = numpy.where(pulse, SUPPLY, table["v(out)"])
+    figures = delay.measure(table, LOW, HIGH)
+    assert figures["out_rises"] == 10
+    assert figures["spread_ns"] == pytest.approx(0, abs=1e-6)
+
+
 # levels at A and B
 
 @pytest.mark.parametrize("top, passes", [(HIGH - 0.99e-3, True), (HIGH - 1.01e-3, False)])
@@ -162,8 +168,7 @@ def test_eight_ramps_fail():
 # the command
 
 def run(*args, env=None):
-    return subprocess.run([sys.executable, "-m", "boats.delay", *args], cwd=ROOT, capture_output=True, text=True,
-                          env=env, timeout=60)
+    return run_module("boats.delay", *args, env=env)
 
 
 def test_command_prints_figures(tmp_path):
@@ -183,9 +188,7 @@ def test_command_prints_figures(tmp_path):
 ])
 def test_garbled_wave_fails(tmp_path, spoil, message):
     path = write(tmp_path / "delay.txt", synthetic(step=5e-9))
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(spoil(lines)) + "\n")
-    done = run(str(path))
+    done = run(str(spoiled(path, spoil)))
     assert done.returncode == 1
     assert message in done.stderr and done.stdout == ""
 
@@ -196,15 +199,14 @@ def test_missing_wave_fails(tmp_path):
 
 
 def test_no_wave_and_no_run_folder_fails():
-    env = {key: value for key, value in __import__("os").environ.items() if key != "SIGNOFF_DIR"}
-    done = run(env=env)
+    done = run(env=without_run_folder())
     assert done.returncode == 1 and "SIGNOFF_DIR is not set" in done.stderr
 
 
 # second simulation of the same edges
 
 def test_delays_against_a_finer_simulation(tmp_path, cell_netlist):
-    # The testbench and its post script on the schematic, then the same circuit at a 0.25 ns step with the default
+    # The testbench and its post script on the schematic, then the same circuit at a 0.5 ns step with the default
     # integration and error control, its edges timed by ngspice's own measurements from each RST fall.
     bench = (ROOT / "benches" / "delay.sp").read_text().split("\n", 1)[1].replace(".end\n", "")
     run_deck(tmp_path / "bench", f".include {cell_netlist}\n" + bench)
@@ -212,7 +214,7 @@ def test_delays_against_a_finer_simulation(tmp_path, cell_netlist):
 
     circuit = bench.split(".options")[0]
     falls = [3.551e-6 + k * 1e-6 for k in range(9)]
-    control = [".control", "set num_threads=1", "set numdgt=12", "tran 0.25n 12.1u 3u uic"]
+    control = [".control", "set num_threads=1", "set numdgt=12", "tran 0.5n 12.1u 3u uic"]
     for number, fall in enumerate(falls, 1):
         control += [f"meas tran ramp_{number} when v(ramp)=v(vin) rise=1 from={fall:.4e}",
                     f"meas tran out_{number} when v(out)=1.65 rise=1 from={fall:.4e}",

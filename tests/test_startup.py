@@ -1,13 +1,10 @@
-import os
 import re
-import subprocess
-import sys
 
 import numpy
 import pytest
 
 from boats import startup
-from conftest import ROOT, TARGETS
+from conftest import TARGETS, run_module, spoiled, without_run_folder
 
 LOW, HIGH = 1.1, 2.1
 BITS = 8
@@ -153,8 +150,7 @@ def test_bad_bits_fail(tmp_path, text):
 # the command
 
 def run(*args, env=None):
-    return subprocess.run([sys.executable, "-m", "boats.startup", *args], cwd=ROOT, capture_output=True, text=True,
-                          env=env, timeout=60)
+    return run_module("boats.startup", *args, env=env)
 
 
 def test_command_prints_figures(tmp_path):
@@ -171,9 +167,7 @@ def test_command_prints_figures(tmp_path):
 ])
 def test_garbled_wave_fails(tmp_path, spoil, message):
     path = write(tmp_path / "startup.txt", synthetic(step=5e-9))
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(spoil(lines)) + "\n")
-    done = run(str(path))
+    done = run(str(spoiled(path, spoil)))
     assert done.returncode == 1
     assert message in done.stderr and done.stdout == ""
 
@@ -184,6 +178,5 @@ def test_missing_wave_fails(tmp_path):
 
 
 def test_no_wave_and_no_run_folder_fails():
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    done = run(env=env)
+    done = run(env=without_run_folder())
     assert done.returncode == 1 and "SIGNOFF_DIR is not set" in done.stderr

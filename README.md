@@ -9,10 +9,10 @@ BOATS (Bipolar-Optimised Analog Timing Sizer) sizes the analog half of a pulse-p
 | Device sizes | `design/vtc.sizes.toml` | schematics and layout |
 | Schematics | `xschem/vtc.sch`, `vtc_ramp.sch`, `vtc_comparator.sch` | `build/netlist/vtc.spice` |
 | Layout generator | `boats/layout/vtc.py` (KLayout, SG13_dev PCells) | `build/gds/vtc.gds` |
-| Testbenches | `benches/*.sp` (ngspice); the noise testbench's decks are written by `boats/noise.py` around the netlist in hand | run by `signoff` |
+| Testbenches | `benches/*.sp` (ngspice), with post scripts `boats/ramp.py`, `boats/delay.py` and `boats/startup.py`; the noise testbench's decks are written by `boats/noise.py` around the netlist in hand | run by `signoff` |
 | Sign-off configuration | `signoff/vtc.toml`, with the locked `signoff/vtc.limits.toml` | `build/signoff/vtc/` |
 
-The circuit, its ports and its figures are described in `doc/vtc.rst`, the sizing arithmetic in `doc/sizing.rst`, and the equation layer of the sizing tool in `doc/equations.rst`. The starting sizes, the batch runner, the per-corner judge and the optimiser have `doc/start.rst`, `doc/runner.rst`, `doc/judge.rst` and `doc/optimise.rst`, and the noise testbench and its transient-noise check `doc/noise.rst` and `doc/jitter.rst`.
+The circuit, its ports and its figures are described in `doc/vtc.rst`, the sizing arithmetic in `doc/sizing.rst`, and the equation layer of the sizing tool in `doc/equations.rst`. The starting sizes, the batch runner, the per-corner judge and the optimiser have `doc/start.rst`, `doc/runner.rst`, `doc/judge.rst` and `doc/optimise.rst`, the noise testbench and its transient-noise check `doc/noise.rst` and `doc/jitter.rst`, and the delay and start-up testbenches `doc/delay.rst`.
 
 ## Tools
 
