@@ -53,9 +53,10 @@ Integration
 ~~~~~~~~~~~
 
 At ngspice's default error control with a 2 ns step, OUT rises within one step and the timed delays scatter by
-1 ns from level to level. The deck uses Gear integration with ``trtol=1`` at a step of at most 10 ns. The table
-gives the deck of commit d3de008 with its step and options changed, on the R/C-extracted cell at tt, mismatch
-sample 1, in runs of ``ngspice -b`` on the decks that ``signoff sim signoff/vtc.toml delay`` wrote.
+1 ns from level to level. The deck uses Gear integration with ``trtol=1`` at a step of at most 10 ns, and the KLU
+solver. The first table gives the deck of commit d3de008, which used the default sparse solver, with its step and
+options changed, on the R/C-extracted cell at tt, mismatch sample 1, in runs of ``ngspice -b`` on the decks that
+``signoff sim signoff/vtc.toml delay`` wrote.
 
 =====================================  ===========  =================  =====================  =========
 Step and options                       Spread       Conversion error   Delays against 0.2 ns  Run time
@@ -71,13 +72,30 @@ Step and options                       Spread       Conversion error   Delays ag
 The run times are wall times with three to seven runs sharing eight cores. At 20 ns the conversion error moves by
 0.01 %, so the step stays at 10 ns.
 
+The second table holds the deck of commit 2795d75, with KLU, against the same deck at a 0.2 ns step with the default
+integration and ``trtol=1``, at tt and at tt sample 29, from the decks of the two-core CI run of commit d3de008 with
+their options changed. A 10 ns run scatters each delay by up to 0.03 ns, which moves the spread by under
+0.01 ns and the conversion error by up to 0.007 %. This uncertainty is listed as ``miss:delay_step_accuracy``
+in ``signoff/pending``, since the worst conversion error over the corners, 0.078 % at fs, lies that close to its
+row.
+
+==============  ================  ===========  =================  ==================
+Run             Step              Spread       Conversion error   Delays against 0.2 ns
+==============  ================  ===========  =================  ==================
+tt              0.2 ns            0.152 ns     0.060 %            reference
+tt              10 ns, KLU        0.145 ns     0.059 %            within 0.022 ns
+tt sample 29    0.2 ns            0.144 ns     0.059 %            reference
+tt sample 29    10 ns, KLU        0.136 ns     0.052 %            within 0.022 ns
+==============  ================  ===========  =================  ==================
+
 Second simulation
 ~~~~~~~~~~~~~~~~~
 
 ``tests/test_delay.py`` runs the testbench and its post script on the schematic's netlist at tt, then the same
-circuit at a 0.5 ns step with the default integration, whose edges ngspice's own ``meas`` statements time from
-each RST fall. The testbench gives delays of 10.95 ns to 11.06 ns and a spread of 0.109 ns. The finer run gives
-11.00 ns to 11.12 ns and a spread of 0.123 ns, 0.02 ns to 0.06 ns later at each level. The test holds each delay
+circuit at a 0.25 ns step with the default integration, whose edges ngspice's own ``meas`` statements time from
+each RST fall. At commit 2795d75 the testbench gives delays of 10.97 ns to 11.06 ns and a spread of 0.092 ns. The
+finer run gives 11.00 ns to 11.09 ns and a spread of 0.092 ns, 0.01 ns to 0.04 ns later at each level. A run at
+0.5 ns gave a spread of 0.123 ns, so the finer run's step is 0.25 ns. The test holds each delay
 within 0.1 ns and the spread within 30 %. OUT's falling edge in place of its rising edge, or RAMP's crossing
 taken on the reset edge, moves a delay by hundreds of nanoseconds.
 
@@ -86,8 +104,8 @@ Start-up testbench
 
 VIN settles at 1.6 V, mid-window, over the first microsecond. VDD then rises from 0 V over 1 us and reaches 90 %
 at 1.9 us. RST follows VDD up and stays asserted until 2.55 us, one reset phase after VDD is full, and then runs
-at 1 MHz. The record holds five conversions. The deck runs Gear with ``trtol=1``, as the delay testbench does, at
-a step of at most 5 ns, since at 10 ns the ff_cold run stopped 100 ns into the second reset with the step below
+at 1 MHz. The record holds five conversions. The deck runs Gear with ``trtol=1`` and KLU, as the delay testbench does,
+at a step of at most 5 ns, since at 10 ns the ff_cold run stopped 100 ns into the second reset with the step below
 1e-20 s.
 
 The post script takes the conversion time of each RST-low phase, from RST falling to the first OUT edge. The last
@@ -109,20 +127,20 @@ Figure                  Meaning                                                 
 Results
 -------
 
-The figures are from ``signoff run signoff/vtc.toml`` in ``.ci/run`` at commit d3de008, on the R/C-extracted
+The figures are from ``signoff run signoff/vtc.toml`` in ``.ci/run`` at commit 2795d75, on the R/C-extracted
 netlist. Samples are the 30 mismatch samples at tt.
 
 =============  ==========  ==============  =====================  ===========  ================  ============
 Corner         Spread      RST to OUT      Conversion error       Delay        Lost conversions  Start-up
 =============  ==========  ==============  =====================  ===========  ================  ============
-tt             0.127 ns    243.6 ns        0.043 %                15.3 ns      0                 796 ns
-ss_hot         0.148 ns    260.3 ns        0.042 %                15.7 ns      1                 1801 ns
-ff_cold        0.121 ns    224.6 ns        0.074 %                15.0 ns      0                 788 ns
-sf             0.120 ns    260.3 ns        0.054 %                15.5 ns      0                 803 ns
+tt             0.145 ns    243.6 ns        0.059 %                15.3 ns      0                 796 ns
+ss_hot         0.158 ns    260.3 ns        0.041 %                15.7 ns      1                 1801 ns
+ff_cold        0.120 ns    224.6 ns        0.069 %                15.0 ns      0                 788 ns
+sf             0.123 ns    260.3 ns        0.052 %                15.5 ns      0                 803 ns
 fs             0.158 ns    226.1 ns        0.078 %                15.2 ns      0                 788 ns
-ss_cold_3v6    0.201 ns    250.8 ns        0.060 %                15.8 ns      1                 1794 ns
-samples        0.102 ns    223.9 ns        0.029 %                13.8 ns      0                 784 ns
-               to 0.162    to 260.3 ns     to 0.069 %             to 17.0 ns                     to 807 ns
+ss_cold_3v6    0.199 ns    250.8 ns        0.058 %                15.8 ns      1                 1794 ns
+samples        0.115 ns    223.9 ns        0.038 %                14.0 ns      0                 784 ns
+               to 0.174    to 260.3 ns     to 0.066 %             to 17.0 ns                     to 807 ns
 =============  ==========  ==============  =====================  ===========  ================  ============
 
 The delay column gives the largest of the nine delays. Every conversion at every corner and sample has one OUT
@@ -137,8 +155,8 @@ Crossings
 ~~~~~~~~~
 
 ``signoff sim signoff/vtc_crossings.toml delay startup --corner
-cross_ss_cold_3v0,cross_ff_hot_3v0,cross_ss_rc_bcs,cross_ff_rc_wcs --samples 0`` at commit d3de008 runs both
-testbenches at the crossings of the corner ranges.
+cross_ss_cold_3v0,cross_ff_hot_3v0,cross_ss_rc_bcs,cross_ff_rc_wcs --samples 0`` at commit d3de008, before the
+testbenches took KLU, runs both testbenches at the crossings of the corner ranges.
 
 ====================  ==========  ==============  =====================  ================
 Crossing              Spread      RST to OUT      Conversion error       Lost conversions

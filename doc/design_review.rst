@@ -228,7 +228,7 @@ Figures
 -------
 
 The worst value of each row above, on the R/C-extracted netlist, from ``signoff run signoff/vtc.toml`` in
-``.ci/run`` at commit 1f268e8: at the six corners, and over the 30 mismatch samples at tt, and at ss_cold_3v6 where
+``.ci/run`` at commit 2795d75: at the six corners, and over the 30 mismatch samples at tt, and at ss_cold_3v6 where
 a row draws them there.
 
 ==============================  =======  =======================  ==============================
@@ -237,14 +237,19 @@ Row                             Finding  Worst corner             Worst sample
 ``last_stage_low``              1        0.059 V at ss_hot        0.045 V
 ``last_stage_high``             1        0.025 V at sf            0.020 V
 ``out_toggles``                 1        5 at every corner        5 in every sample
+``out_toggles_delay``           1        9 at every corner        9 in every sample
 ``pair_vce_in_window``          2        0.533 V at sf            0.528 V
+``delay_spread``                2, 11    0.199 ns at ss_cold_3v6  0.174 ns
 ``hbt_vce``                     3, 13    1.095 V at ss_cold_3v6   1.000 V at tt, 1.102 V at ss_cold_3v6
 ``hbt_reverse_vbe``             4        0.958 V at ff_cold       0.902 V
+``rst_to_out``                  5        260.3 ns at sf           260.3 ns
 ``ramp_nonlinearity``           6, 10    0.038 % at ss_hot        0.032 %
 ``input_noise``                 9        0.507 mV at fs           0.506 mV
 ``open_bias_supply``            14       0.0018 uA at ss_hot      not run
-``open_bias_out_low``           14       8.8 uV at ff_cold        not run
+``open_bias_out_low``           14       8.9 uV at ff_cold        not run
 ``reset_diode_current``         case 1   5.1 nA at ss_hot         not run
+``conversion_nonlinearity``     case 1   0.078 % at fs            0.066 %
+``startup_lost``                         1 at ss_hot              0
 ==============================  =======  =======================  ==============================
 
 At the crossings, run outside CI with 30 samples at ss, -40 C with 3.0 V and 3.6 V and at ff, 85 C, 3.0 V, the

@@ -169,7 +169,8 @@ At tt on the schematic (``python -m boats.noise --corner tt``) the comparator gi
 the reset path was in the ramp term.
 
 Each noise run prints the time of its ngspice processes to ``command.log``. At tt on the extracted netlist the
-search took 5.9 s and the crossings 8.6 s in the two-core run of ``doc/ci_time.rst``.
+search took 7.8 s and the crossings 9.6 s in the two-core run of commit 2795d75 in ``doc/ci_time.rst``, and 5.9 s
+and 8.6 s in that of commit 1f268e8.
 
 Checks against a second calculation
 -----------------------------------

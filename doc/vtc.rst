@@ -29,7 +29,7 @@ a reset level and OUT falls. When RST goes low, RAMP rises, crosses the window a
 rises a few nanoseconds after RAMP passes VIN, so the time from RST falling to OUT rising carries the sample.
 
 The levels below are the ramp testbench's on the R/C-extracted netlist at the six corners, from ``signoff run
-signoff/vtc.toml`` in ``.ci/run`` at commit 1f268e8.
+signoff/vtc.toml`` in ``.ci/run`` at commit 2795d75.
 
 =====================  ==================
 Quantity               Over the corners
@@ -40,16 +40,15 @@ Window, A to B         174 ns to 220 ns
 Top clamp              2.73 V to 3.00 V
 =====================  ==================
 
-The conversion itself is timed by the delay and start-up testbenches (``doc/delay.rst``), in the same sign-off run
-at commit d3de008.
+The conversion itself is timed by the delay and start-up testbenches (``doc/delay.rst``) in the same run.
 
 ==============================  =========================  =========================
 Quantity                        Over the corners           Over the samples at tt
 ==============================  =========================  =========================
 Delay, RAMP = VIN to OUT        14.9 ns to 15.8 ns         13.8 ns to 17.0 ns
-Delay spread over the window    0.120 ns to 0.201 ns       0.102 ns to 0.162 ns
+Delay spread over the window    0.120 ns to 0.199 ns       0.115 ns to 0.174 ns
 RST falling to OUT at B         224.6 ns to 260.3 ns       223.9 ns to 260.3 ns
-Straight-line error             0.042 % to 0.078 %         0.029 % to 0.069 %
+Straight-line error             0.041 % to 0.078 %         0.038 % to 0.066 %
 Conversions lost at power-up    0, and 1 at ss_hot and     0
                                 ss_cold_3v6
 ==============================  =========================  =========================

@@ -206,7 +206,7 @@ def test_no_wave_and_no_run_folder_fails():
 # second simulation of the same edges
 
 def test_delays_against_a_finer_simulation(tmp_path, cell_netlist):
-    # The testbench and its post script on the schematic, then the same circuit at a 0.5 ns step with the default
+    # The testbench and its post script on the schematic, then the same circuit at a 0.25 ns step with the default
     # integration and error control, its edges timed by ngspice's own measurements from each RST fall.
     bench = (ROOT / "benches" / "delay.sp").read_text().split("\n", 1)[1].replace(".end\n", "")
     run_deck(tmp_path / "bench", f".include {cell_netlist}\n" + bench)
@@ -214,7 +214,7 @@ def test_delays_against_a_finer_simulation(tmp_path, cell_netlist):
 
     circuit = bench.split(".options")[0]
     falls = [3.551e-6 + k * 1e-6 for k in range(9)]
-    control = [".control", "set num_threads=1", "set numdgt=12", "tran 0.5n 12.1u 3u uic"]
+    control = [".control", "set num_threads=1", "set numdgt=12", "tran 0.25n 12.1u 3u uic"]
     for number, fall in enumerate(falls, 1):
         control += [f"meas tran ramp_{number} when v(ramp)=v(vin) rise=1 from={fall:.4e}",
                     f"meas tran out_{number} when v(out)=1.65 rise=1 from={fall:.4e}",
