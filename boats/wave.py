@@ -50,7 +50,10 @@ def read_table(path: Path, names: tuple[str, ...]) -> dict[str, numpy.ndarray]:
 
 
 def crossings(times: numpy.ndarray, values: numpy.ndarray, level: float, rising: bool) -> numpy.ndarray:
-    """Times where values pass level in one sense, interpolated within the step; a sample on the level counts as past it."""
+    """Times where values pass level in one sense, interpolated within the step.
+
+    A sample on the level counts as past it, so a crossing is found once.
+    """
     above = values >= level if rising else values <= level
     steps = numpy.flatnonzero(~above[:-1] & above[1:])
     start, end = values[steps], values[steps + 1]
