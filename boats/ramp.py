@@ -70,14 +70,18 @@ def read_wave(path: str) -> tuple[list[float], list[float]]:
     return times, volts
 
 
-def read_window(path: str) -> tuple[float, float]:
+def read_targets(path: str) -> dict:
     try:
         with open(path, "rb") as stream:
-            data = tomllib.load(stream)
+            return tomllib.load(stream)
     except OSError as error:
         raise RampError(f"{path}: cannot read: {getattr(error, 'strerror', None) or error}") from None
     except tomllib.TOMLDecodeError as error:
         raise RampError(f"{path}: bad TOML: {error}") from None
+
+
+def read_window(path: str) -> tuple[float, float]:
+    data = read_targets(path)
 
     # window low and high
     window = data.get("window")

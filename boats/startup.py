@@ -2,13 +2,12 @@ from __future__ import annotations
 
 import argparse
 import sys
-import tomllib
 
 import numpy
 
 from boats import wave
 from boats.delay import first_after
-from boats.ramp import DEFAULT_TARGETS, RampError, read_window
+from boats.ramp import DEFAULT_TARGETS, RampError, read_targets, read_window
 
 COLUMNS = ("v(vdd)", "v(rst)", "v(ramp)", "v(out)")
 SUPPLY_UP = 0.9
@@ -25,13 +24,11 @@ class StartupError(Exception):
 
 def read_bits(path: str) -> int:
     try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except OSError as error:
-        raise StartupError(f"{path}: cannot read: {error.strerror or error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StartupError(f"{path}: bad TOML: {error}") from None
-    bits = data.get("converter", {}).get("bits") if isinstance(data.get("converter"), dict) else None
+        data = read_targets(path)
+    except RampError as error:
+        raise StartupError(str(error)) from None
+    converter = data.get("converter")
+    bits = converter.get("bits") if isinstance(converter, dict) else None
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise StartupError(f"{path}: [converter] bits missing or not a positive integer")
     return bits
