@@ -29,6 +29,14 @@ build/gds/vtc.gds: boats/layout/vtc.py design/vtc.sizes.toml
 	klayout -zz -r boats/layout/vtc.py -rd sizes=design/vtc.sizes.toml -rd output=$@
 	test -s $@
 
+# own layout check: guard ring, source dummies, well spacing and the RAMP shield
+layout-check: build/gds/vtc.gds $(VENV)/done
+	$(VENV)/bin/python -m boats.layout.check --gds build/gds/vtc.gds --sizes design/vtc.sizes.toml
+
+check-layout: layout-check
+
+.PHONY: layout-check check-layout
+
 # tests run in a virtual environment of their own
 # The package's requirements are read from pyproject.toml and installed alone, since building the package
 # itself would fetch setuptools and wheel, which the project does not import.

@@ -18,13 +18,14 @@ Vin vin 0 pwl(0 0 1u 2.25 3.30u 2.25 3.31u 1.1 4.30u 1.1 4.31u 1.225 5.30u 1.225
 + 11.31u 2.1)
 
 * OUT rises within one 2 ns step at the default error control, which scatters the timed delays by 1 ns. Gear
-* integration with trtol=1 follows the edge, and at a 10 ns step the nine delays lie within 0.03 ns of a 0.2 ns
-* run's on the R/C-extracted cell at tt (doc/delay.rst). KLU halves the run.
+* integration with trtol=1 follows the edge, and KLU halves the run. The step is at most 5 ns, as in the start-up
+* testbench, since at 10 ns the ff_cold run on the cell with the shielded RAMP run stopped at 7.12 us with the step
+* below 1e-20 s (doc/delay.rst).
 .options method=gear trtol=1 klu
 
 .control
 set num_threads=1
-tran 10n 12.1u 3u uic
+tran 5n 12.1u 3u uic
 
 * the post script times RST, RAMP and OUT in each of the nine ramps
 set wr_vecnames

@@ -47,8 +47,10 @@ SEARCHES = ("", ".option itl2=400\n")
 # crossings
 # Gmin stepping on the extracted cell fails at some corners within ngspice's 50 iterations a step. A crossing whose
 # operating point fails is taken again with 400 iterations a step, which finds it there but takes about twice as
-# long, and then once more a little farther above its null.
-ATTEMPTS = ((3e-3, ""), (3e-3, "itl2=400"), (4.5e-3, "itl2=400"))
+# long, and then once more a little farther above its null. At ff_cold the cell with the shielded RAMP run heats the
+# HBTs to nan on all three at B, so a last attempt adds 1 Tohm from every node to ground. That moved the spectra of
+# the crossings at A and mid-window there by less than 2e-4.
+ATTEMPTS = ((3e-3, ""), (3e-3, "itl2=400"), (4.5e-3, "itl2=400"), (4.5e-3, "itl2=400 rshunt=1e12"))
 BIASES_V = tuple(bias for bias, _ in ATTEMPTS)
 
 # a failed operating point, and the line with which strict error handling then stops ngspice

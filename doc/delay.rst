@@ -52,9 +52,11 @@ must be taken at B.
 Integration
 ~~~~~~~~~~~
 
-At ngspice's default error control with a 2 ns step, OUT rises within one step and the timed delays scatter by
-1 ns from level to level. The deck uses Gear integration with ``trtol=1`` at a step of at most 10 ns, and the KLU
-solver. The first table gives the deck of commit d3de008, which used the default sparse solver, with its step and
+At ngspice's default error control with a 2 ns step, OUT rises within one step and the timed delays scatter by 1 ns
+from level to level. The deck uses Gear integration with ``trtol=1`` at a step of at most 5 ns, and the KLU solver.
+The step was 10 ns until the RAMP run was shielded. On that cell the ff_cold run at 10 ns stopped at 7.12 us with
+the step below 1e-20 s, after the HBT model's temperature came out as nan in QD, as the start-up testbench's had at
+10 ns. The first table gives the deck of commit d3de008, which used the default sparse solver, with its step and
 options changed, on the R/C-extracted cell at tt, mismatch sample 1, in runs of ``ngspice -b`` on the decks that
 ``signoff sim signoff/vtc.toml delay`` wrote.
 
@@ -70,22 +72,23 @@ Step and options                       Spread       Conversion error   Delays ag
 =====================================  ===========  =================  =====================  =========
 
 The run times are wall times with three to seven runs sharing eight cores. At 20 ns the conversion error moves by
-0.01 %, so the step stays at 10 ns.
+0.01 %.
 
-The second table holds the deck of commit 2795d75, with KLU, against the same deck at a 0.2 ns step with the default
-integration and ``trtol=1``, at tt and at tt sample 29, from the decks of the two-core CI run of commit d3de008 with
-their options changed. A 10 ns run scatters each delay by up to 0.03 ns, which moves the spread by under
-0.01 ns and the conversion error by up to 0.007 %. This uncertainty is listed as ``miss:delay_step_accuracy``
-in ``signoff/pending``, since the worst conversion error over the corners, 0.078 % at fs, lies that close to its
-row.
+The second table holds the deck at 5 ns with KLU against the same deck at a 0.2 ns step with the default
+integration and ``trtol=1``, at tt and at tt sample 29, on the cell with the shielded RAMP run. The decks are those
+that ``signoff run signoff/vtc.toml --only drc,lvs,pex,spec`` wrote for that cell, with their step and options
+changed, run with ``ngspice -b`` and timed by the post script. A 5 ns run scatters each delay by up to 0.04 ns,
+which moves the spread by up to 0.012 ns and the conversion error by up to 0.005 %. This uncertainty is listed as
+``miss:delay_step_accuracy`` in ``signoff/pending``, since the worst conversion error over the corners lies within
+a few hundredths of a percent of its row.
 
 ==============  ================  ===========  =================  ==================
 Run             Step              Spread       Conversion error   Delays against 0.2 ns
 ==============  ================  ===========  =================  ==================
-tt              0.2 ns            0.152 ns     0.060 %            reference
-tt              10 ns, KLU        0.145 ns     0.059 %            within 0.022 ns
-tt sample 29    0.2 ns            0.144 ns     0.059 %            reference
-tt sample 29    10 ns, KLU        0.136 ns     0.052 %            within 0.022 ns
+tt              0.2 ns            0.156 ns     0.060 %            reference
+tt              5 ns, KLU         0.157 ns     0.065 %            within 0.040 ns
+tt sample 29    0.2 ns            0.160 ns     0.060 %            reference
+tt sample 29    5 ns, KLU         0.172 ns     0.064 %            within 0.025 ns
 ==============  ================  ===========  =================  ==================
 
 Second simulation

@@ -63,9 +63,11 @@ first stage's output there must agree with the sweep's within 1 mV, the ramp cur
 admittance at 10 MHz over 2 pi times 10 MHz.
 
 Gmin stepping on the extracted cell fails now and then, at one point and not at its neighbour. A crossing whose
-operating point fails is taken again with 400 Newton iterations a gmin step in place of 50, and then once more at
-4.5 mV above the null. A search whose sweep fails is run again with 400 iterations a point. The figure
-``retries`` counts these.
+operating point fails is taken again with 400 Newton iterations a gmin step in place of 50, then at 4.5 mV above
+the null, and last with 1 Tohm from every node to ground (``rshunt``). The last attempt was added for the crossing
+at B at ff_cold, which failed the first three on the cell with the shielded RAMP run. At that corner the shunts
+moved the spectra at A and mid-window by less than 2e-4. A search whose sweep fails is run again with 400
+iterations a point. The figure ``retries`` counts these.
 
 Node names
 ----------
@@ -139,7 +141,7 @@ The driver fails the run when a file is missing or garbled, when a value is not 
 table lacks a column or a row, when the held RAMP's current in reset does not change sign exactly once or rises
 with its level, when the DC reset level lies more than 5 mV from the transient's, when the first stage does not
 cross its null within 60 mV of each level or crosses it more than once, when an analysis leaves the sweep's
-solution, when an operating point fails three times, and when a spectrum lacks 1 kHz or 10 MHz or does not span
+solution, when an operating point fails four times, and when a spectrum lacks 1 kHz or 10 MHz or does not span
 the band.
 
 Results

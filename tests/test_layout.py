@@ -35,24 +35,6 @@ def set_size(text, block, device, key, value):
     return text
 
 
-# well spacing
-def test_wells_of_different_nets_closer_than_nw_b1_conflict():
-    wells = [("VDD", (0.0, 0.0, 10.0, 5.0)), ("C1", (11.0, 0.0, 15.0, 5.0))]
-    assert vtc.well_conflicts(wells) == [("VDD", "C1", 1.0)]
-
-
-def test_wells_of_one_net_or_far_apart_pass():
-    wells = [("VDD", (0.0, 0.0, 10.0, 5.0)), ("VDD", (10.5, 0.0, 15.0, 5.0)), ("C1", (11.0, 6.8, 15.0, 9.0))]
-    assert vtc.well_conflicts(wells) == []
-
-
-def test_wells_apart_only_diagonally_are_judged_on_the_wider_gap():
-    wells = [("X", (0.0, 0.0, 1.0, 1.0)), ("T2", (3.0, 1.5, 4.0, 2.5))]
-    assert vtc.well_conflicts(wells) == []
-    wells = [("X", (0.0, 0.0, 1.0, 1.0)), ("T2", (1.5, 1.5, 3.0, 2.5))]
-    assert vtc.well_conflicts(wells) == [("X", "T2", 0.5)]
-
-
 # drop spacing
 def test_drops_of_different_nets_closer_than_the_pitch_conflict():
     pins = [("C1", 3.0, 0.0), ("VDD", 1.0, 0.0), ("PBF", 1.5, 0.0)]
@@ -116,3 +98,22 @@ def test_generator_refuses_more_than_one_emitter(tmp_path, count):
     assert run.returncode != 0
     assert not gds.exists()
     assert f"Q1 is drawn with one emitter, not nx = {count}" in run.stdout + run.stderr
+
+
+# shielded run
+def test_a_channel_pin_of_the_shielded_net_is_refused():
+    item = vtc.Item("refused_pin")
+    with pytest.raises(RuntimeError, match="leaves by its shielded run"):
+        item.pin(vtc.SHIELDED, 1.0, 1.0)
+    item.pin("VSS", 1.0, 1.0)
+    assert item.pins == [("VSS", 1.0, 1.0, vtc.M1)]
+
+
+def test_slivers_and_specks_leave_the_shields():
+    region = vtc.to_region([pya.DBox(0, 0, 10, 0.3), pya.DBox(0, 1, 10, 1.15), pya.DBox(0, 2, 0.3, 2.3)])
+    kept = vtc.opened(region, 0.2, 0.144)
+    assert [piece.bbox().to_dtype(vtc.layout.dbu) for piece in kept.each()] == [pya.DBox(0, 0, 10, 0.3)]
+
+    # just over the width and the area stays
+    region = vtc.to_region([pya.DBox(0, 0, 0.21, 0.7)])
+    assert vtc.opened(region, 0.2, 0.144).area() == region.area()

@@ -325,7 +325,7 @@ def test_a_failed_operating_point_is_taken_again_farther_above_the_null(tmp_path
     assert found.retries == 1 and len(found.crossings) == 3
 
 
-def test_three_failed_operating_points_fail_the_run(tmp_path, monkeypatch):
+def test_four_failed_operating_points_fail_the_run(tmp_path, monkeypatch):
     (tmp_path / "cell.spice").write_text((CASES / "flat.spice").read_text())
     write_search(tmp_path, search_table())
     def fake(folder, name, deck, may_fail=None):
@@ -335,7 +335,7 @@ def test_three_failed_operating_points_fail_the_run(tmp_path, monkeypatch):
 
     monkeypatch.setattr(noise, "run_ngspice", fake)
     monkeypatch.setattr(noise, "renamed", lambda text, cell: (text, {}))
-    with pytest.raises(noise.NoiseError, match="failed 3 times"):
+    with pytest.raises(noise.NoiseError, match="failed 4 times"):
         noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
 
 

@@ -26,8 +26,12 @@ RAIL_HEIGHT = 3.0       # Metal3 supply rails of the top cell
 FRAME = 1.0             # free margin around each block's content
 GAP = 6.0               # between the ramp and the comparator
 DROP_SPACE = 0.60       # between Metal2 drops of different nets
-# The generator holds NW.b1 itself, since the kit deck joins wells through MOS channels and never fires it.
-WELL_SPACE = 1.8
+# shielded RAMP run
+SHIELDED = "RAMP"
+WALL_OFFSET = 0.6       # centre of a Metal2 wall from the centre of the core
+SHIELD_HALF = 0.75      # half width of the Metal1 floor and the Metal3 roof
+LANE_OFFSET = 1.5       # lane centre right of the ramp block's frame
+SPACE = {M1: 0.22, M2: 0.24, M3: 0.24}   # M1.e and Mn.e, since floor and roof are wide lines
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -49,19 +53,7 @@ def layer_index(layer):
     return LAYER_INDEXES[layer]
 
 
-# hand spacing checks
-def well_conflicts(wells, space=WELL_SPACE):
-    conflicts = []
-    for index, (net, first) in enumerate(wells):
-        for other_net, second in wells[index + 1:]:
-            if net == other_net:
-                continue
-            gap = max(second[0] - first[2], first[0] - second[2], second[1] - first[3], first[1] - second[3])
-            if gap < space - 1e-6:
-                conflicts.append((net, other_net, round(max(gap, 0.0), 3)))
-    return conflicts
-
-
+# hand spacing check
 def drop_conflicts(pins, space=DROP_SPACE):
     pins = sorted(pins, key=lambda pin: pin[1])
     conflicts = []
@@ -169,12 +161,18 @@ class Item:
     def __init__(self, name):
         self.cell = layout.create_cell(name)
         self.pins = []          # (net, x, y, layer): M1 needs a Via1, M2 starts the drop as is
-        self.wells = []         # (net, DBox)
+        self.terminals = []     # (x, y) where the shielded run starts on Metal2
+        self.vss = []           # (layer, DBox) drawn on VSS, which the shield may touch
         self.margin = 0.0       # room kept free left of the item
         self.keepout = False    # no riser may cross it
 
     def pin(self, net, x, y, layer=M1):
+        if net == SHIELDED:
+            raise RuntimeError(f"{self.cell.name}: {net} leaves by its shielded run, not by a channel pin")
         self.pins.append((net, snap(x), snap(y), layer))
+
+    def terminal(self, x, y):
+        self.terminals.append((snap(x), snap(y)))
 
     def bbox(self):
         return self.cell.dbbox()
@@ -202,7 +200,10 @@ def mos(item, x, kind, device, strips, gate, units=None):
     top = active.top
     y_strip = top - 0.2 if active.height() >= 0.4 else active.center().y
     for strip, net in zip(metal, strips):
-        if net is not None:
+        if net == SHIELDED:
+            via(item.cell, V1, strip.center().x, active.center().y)
+            item.terminal(strip.center().x, active.center().y)
+        elif net is not None:
             item.pin(net, strip.center().x, y_strip)
 
     # gate bar and pin
@@ -235,10 +236,9 @@ def ntap(item, x, y, length, net):
     return active
 
 
-def well_box(item, net, margin=0.3):
+def well_box(item, margin=0.3):
     bounds = item.bbox().enlarged(margin, margin)
     box(item.cell, NWELL, bounds.left, bounds.bottom, bounds.right, bounds.top)
-    item.wells.append((net, pya.DBox(snap(bounds.left), snap(bounds.bottom), snap(bounds.right), snap(bounds.top))))
 
 
 def tgo_box(item):
@@ -265,7 +265,7 @@ def own_well_item(name, net, devices):
     # body tie and well
     # Keep the tie 0.27 off the thick oxide (TGO.b) and its nBuLay 0.5 off the PMOS Activ (NBL.f).
     ntap(item, max(x - 0.5, oxide.right + 0.4), 0.0, 2.0, net)
-    well_box(item, net)
+    well_box(item)
     return item
 
 
@@ -279,7 +279,12 @@ def dpantenna(item, x, y, device, anode):
     for bounds in shapes_of(device_cell, CONT, transform):
         contacts += bounds
     box(item.cell, M1, contacts.left - 0.05, contacts.bottom - 0.05, contacts.right + 0.05, contacts.top + 0.05)
-    item.pin(anode, active.center().x, active.top - 0.5)
+    if anode == SHIELDED:
+        x_via = contacts.right + 0.05 - PAD_M1 / 2
+        via(item.cell, V1, x_via, active.center().y)
+        item.terminal(x_via, active.center().y)
+    else:
+        item.pin(anode, active.center().x, active.top - 0.5)
     return active
 
 
@@ -291,7 +296,7 @@ def clamp_item(name, follower, diode, source, drain, gate, anode):
     oxide = tgo_box(item)
     tap = ntap(item, oxide.right + 0.4, 0.0, 2.0, source)
     dpantenna(item, tap.right + 1.2, 0.0, diode, anode)
-    well_box(item, source)
+    well_box(item)
     return item
 
 
@@ -300,7 +305,7 @@ def junction_item(name, device, anode, cathode):
     size = device["l"]
     tap = ntap(item, 0.0, 1.0, max(size - 2.0, 2.0), cathode)
     dpantenna(item, tap.right + 1.2, 0.0, device, anode)
-    well_box(item, cathode, margin=0.6)
+    well_box(item, margin=0.6)
     return item
 
 
@@ -337,14 +342,14 @@ def well_resistor_item(name, device, ends, well_net):
     ntap(item, body.left - 3.0, body.bottom, 2.0, well_net)
     well = item.bbox().enlarged(0.6, 0.6)
     box(item.cell, NWELL, well.left, well.bottom, well.right, well.top)
-    item.wells.append((well_net, pya.DBox(snap(well.left), snap(well.bottom), snap(well.right), snap(well.top))))
     return item
 
 
 def cap_item(name, device, top_net, bottom_net):
     """Both plates come up to Metal2 above the cap: the top one through a 2 um TopMetal1 strap and TopVia1 to a
     Metal5 pad, the bottom one through a Metal5 tab.  The pad stays 1.2 um off the plate's Metal5, which is
-    wider than 10 um (Mn.f 0.6)."""
+    wider than 10 um (Mn.f 0.6).  A shielded top plate leaves to the right instead, halfway up, where its run
+    starts."""
     item = Item(name)
     item.keepout = True
     width, length = device["w"], device["l"]
@@ -353,12 +358,20 @@ def cap_item(name, device, top_net, bottom_net):
     x_top, x_bottom = width - 2.0, 2.0
 
     # top plate
-    box(item.cell, TM1, x_top - 1.0, length - 2.0, x_top + 1.0, y_pads + 0.63)
-    square(item.cell, TV1, x_top, y_pads, CUT[TV1])
-    square(item.cell, M5, x_top, y_pads, 0.62)
+    if top_net == SHIELDED:
+        x_pad, y_pad = width + 0.6 + 1.6, snap(length / 2)
+        box(item.cell, TM1, width - 2.0, y_pad - 1.0, x_pad + 0.63, y_pad + 1.0)
+    else:
+        x_pad, y_pad = x_top, y_pads
+        box(item.cell, TM1, x_top - 1.0, length - 2.0, x_top + 1.0, y_pads + 0.63)
+    square(item.cell, TV1, x_pad, y_pad, CUT[TV1])
+    square(item.cell, M5, x_pad, y_pad, 0.62)
     for cut in (V4, V3, V2):
-        via(item.cell, cut, x_top, y_pads)
-    item.pin(top_net, x_top, y_pads, M2)
+        via(item.cell, cut, x_pad, y_pad)
+    if top_net == SHIELDED:
+        item.terminal(x_pad, y_pad)
+    else:
+        item.pin(top_net, x_pad, y_pad, M2)
 
     # bottom plate
     box(item.cell, M5, x_bottom - 0.4, length + 0.5, x_bottom + 0.4, y_pads + 0.3)
@@ -374,6 +387,9 @@ def hbt_item(name, devices, sizes, ring_net):
     metal only."""
     item = Item(name)
     pitch = 6.6             # the PCells' pSD boxes overlap; a gap under 0.31 would be pSD.b
+    # The shielded run passes under the leads, between the base bars and the PCells' rings.
+    y_run = -1.9
+    rings = []
     for index, (device_name, collector, base, emitter) in enumerate(devices):
         # The ring, leads and pitch below fit the PCell of one emitter; a wider one overlaps them.
         if sizes[device_name].get("nx", 1) != 1:
@@ -382,24 +398,35 @@ def hbt_item(name, devices, sizes, ring_net):
         place(item.cell, pcell("npn13G2", Nx=1), x, 0)
 
         # Contact the PCell's ring (Activ + pSD, 0.5 wide, x +-3.15, y -3.13..3.58) 0.37 off TRANS for npnG2.e.
-        contact_ring(item.cell, x - 3.15, -3.13, x + 3.15, 3.58, 0.5)
+        rings += contact_ring(item.cell, x - 3.15, -3.13, x + 3.15, 3.58, 0.5)
 
         # collector
+        if collector == SHIELDED:
+            raise RuntimeError(f"{device_name}: a shielded collector is not drawn")
         square(item.cell, V1, x, 1.13, CUT[V1])
         box(item.cell, M2, x - 0.145, 1.03, x + 0.145, 1.23)
         item.pin(collector, x, 1.23, M2)
 
-        # emitter carried left
-        wire(item.cell, M2, x - 0.8, 0.0, x - 1.6, 0.0)
-        item.pin(emitter, x - 1.6, 0.0, M2)
+        # emitter carried left, or down to the shielded run
+        if emitter == SHIELDED:
+            wire(item.cell, M2, x - 0.45, -0.6, x - 0.45, y_run)
+            item.terminal(x - 0.45, y_run)
+        else:
+            wire(item.cell, M2, x - 0.8, 0.0, x - 1.6, 0.0)
+            item.pin(emitter, x - 1.6, 0.0, M2)
 
         # base
         box(item.cell, M1, x + 0.9, -1.26, x + 1.755, -1.02)
         via(item.cell, V1, x + 1.6, -1.14)
-        item.pin(base, x + 1.6, -1.14, M2)
+        if base == SHIELDED:
+            wire(item.cell, M2, x + 1.6, -1.14, x + 1.6, y_run)
+            item.terminal(x + 1.6, y_run)
+        else:
+            item.pin(base, x + 1.6, -1.14, M2)
 
         # PCell ring to guard ring
         box(item.cell, M1, x - 0.3, -3.95, x + 0.3, -3.1)
+        rings.append((M1, pya.DBox(x - 0.3, -3.95, x + 0.3, -3.1)))
 
     # guard ring
     x1, x2 = -3.15 - 0.8 - 0.6, (len(devices) - 1) * pitch + 3.15 + 0.8 + 0.6
@@ -408,7 +435,9 @@ def hbt_item(name, devices, sizes, ring_net):
     for left, bottom, right, top in sides:
         box(item.cell, ACTIV, left, bottom, right, top)
         box(item.cell, PSD, left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)
-    contact_ring(item.cell, x1, y1, x2, y2, 0.6)
+    rings += contact_ring(item.cell, x1, y1, x2, y2, 0.6)
+    if ring_net == "VSS":
+        item.vss += rings
     via(item.cell, V1, x1 + 0.3, y2 - 0.3)
     item.pin(ring_net, x1 + 0.3, y2 - 0.3, M2)
     return item
@@ -419,6 +448,7 @@ def contact_ring(cell, x1, y1, x2, y2, width):
     sides = ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2))
     for left, bottom, right, top in sides:
         box(cell, M1, left, bottom, right, top)
+    metal = [(M1, pya.DBox(*side)) for side in sides]
 
     # contacts on the centre line
     pitch = 0.36
@@ -430,6 +460,7 @@ def contact_ring(cell, x1, y1, x2, y2, width):
     for index in range(count + 1):
         square(cell, CONT, x1 + half, y1 + half + 0.36 + index * pitch, 0.16)
         square(cell, CONT, x2 - half, y1 + half + 0.36 + index * pitch, 0.16)
+    return metal
 
 
 # rows and blocks
@@ -443,13 +474,13 @@ class Block:
         self.name = name
         self.cell = layout.create_cell(name)
         self.rows = []
-        self.wells = []
+        self.terminals = []     # (x, y) of the shielded run's starts
+        self.vss = []           # (layer, DBox)
 
     def add(self, row):
         self.rows.append(row)
 
-    def plan(self, lift=None):
-        """lift: (row, microns) of extra space under one row."""
+    def plan(self):
         self.channel_nets = []
         for row in self.rows:
             nets = []
@@ -463,14 +494,12 @@ class Block:
         y = 0.0
         self.bases, self.heights, self.tracks = [], [], []
         for row_index, row in enumerate(self.rows):
-            if lift and lift[0] == row_index:
-                y += lift[1]
             depth = {"p": 1.8, "n": 2.4}[row.tap[0]] if row.tap else 0.0
             base = snap(y + depth)
             height = max(item.bbox().height() for item in row.items)
 
-            # Put the supplies on the tracks next to the row, and RAMP on the outer one, next to a single net.
-            nets = sorted(self.channel_nets[row_index], key=lambda net: (net not in ("VSS", "VDD"), net == "RAMP", net))
+            # supplies on the tracks next to the row
+            nets = sorted(self.channel_nets[row_index], key=lambda net: (net not in ("VSS", "VDD"), net))
             first_track = base + height + 0.7
             self.bases.append(base)
             self.heights.append(height)
@@ -505,8 +534,8 @@ class Block:
                 instance.flatten(1)
                 for net, pin_x, pin_y, layer in item.pins:
                     drops[row_index].append((net, snap(pin_x + dx), snap(pin_y + dy), layer))
-                for net, well in item.wells:
-                    self.wells.append((net, well.moved(dx, dy)))
+                self.terminals += [(snap(x_end + dx), snap(y_end + dy)) for x_end, y_end in item.terminals]
+                self.vss += [(layer, shape.moved(dx, dy)) for layer, shape in item.vss]
                 if item.keepout:
                     keepouts[row_index].append((bounds.left + dx, bounds.right + dx))
                 item.cell.delete()
@@ -562,7 +591,6 @@ class Block:
             box(cell, M4, strap_x1, content.bottom, strap_x2, content.top)
         self.content = cell.dbbox()
         self.frame = self.content.enlarged(FRAME, FRAME)
-        self._check_wells()
 
     def _risers(self, channel_count, drops, keepouts):
         """Each riser goes as near the middle of its net's drops as the capacitors of the rows it crosses and
@@ -608,7 +636,6 @@ class Block:
             well = pya.DBox(snap(strap_x1 - 0.3), snap(base - 1.78), snap(right + 0.3),
                             snap(base + self.heights[row_index] + 0.3))
             box(cell, NWELL, well.left, well.bottom, well.right, well.top)
-            self.wells.append((net, well))
 
         # one thick-oxide box (TGO.e)
         oxide = pya.DBox()
@@ -629,11 +656,6 @@ class Block:
             box(self.cell, M3, high, y_track - WIRE / 2, x_edge, y_track + WIRE / 2)
         return snap(y_track), x_edge
 
-    def _check_wells(self):
-        boxes = [(net, (well.left, well.bottom, well.right, well.top)) for net, well in self.wells]
-        for net, other_net, gap in well_conflicts(boxes):
-            raise RuntimeError(f"{self.name}: wells of {net} and {other_net} {gap} um apart (NW.b1 {WELL_SPACE})")
-
 
 def ramp_block(sizes):
     devices = sizes["vtc_ramp"]
@@ -648,7 +670,7 @@ def ramp_block(sizes):
         mos_item("MNV", "n", devices["MNV"], ("VSS", "VR"), "VR"),
         mos_item("MNR", "n", devices["MNR"], ("VR", "NL"), "NL"),
         mos_item("MNI", "n", devices["MNI"], ("VR", "SW"), "NL"),
-        mos_item("MNS", "n", devices["MNS"], ("RAMP", "SW"), "RST"),
+        mos_item("MNS", "n", devices["MNS"], ("SW", "RAMP"), "RST"),
     ], tap=("p", "VSS")))
 
     # PMOS bias, source array, cascode
@@ -679,9 +701,9 @@ def ramp_block(sizes):
 
     # ramp capacitor, filter resistors
     block.add(Row([
-        cap_item("CR", devices["CR"], "RAMP", "VSS"),
         resistor_item("RF1", devices["RF1"], ("PBR", "PBG")),
         resistor_item("RF2", devices["RF2"], ("PCR", "PCG")),
+        cap_item("CR", devices["CR"], "RAMP", "VSS"),
     ], gap=1.5))
     return block
 
@@ -740,33 +762,89 @@ def comparator_block(sizes):
     return block
 
 
-def align(ramp, comparator):
-    """The lower of the two RAMP tracks gets space under its row so that both sit at one height; of the
-    ramp's RAMP channels, the one that adds the least height is taken."""
-    ramp.plan()
-    comparator.plan()
-    comparator_channel = comparator.channel_of("RAMP")[0]
-    best = None
-    for channel in ramp.channel_of("RAMP"):
-        difference = snap(ramp.tracks[channel]["RAMP"] - comparator.tracks[comparator_channel]["RAMP"])
-        height = max(ramp.height + max(-difference, 0.0), comparator.height + max(difference, 0.0))
-        if best is None or height < best[0]:
-            best = (height, channel, difference)
-    _, ramp_channel, difference = best
-    ramp.plan((ramp_channel, -difference) if difference < 0 else None)
-    comparator.plan((comparator_channel, difference) if difference > 0 else None)
-    ramp.build()
-    comparator.build()
-    return ramp_channel, comparator_channel
+def to_region(boxes):
+    region = pya.Region()
+    for bounds in boxes:
+        region.insert(bounds.to_itype(layout.dbu))
+    return region
+
+
+def opened(region, width, area):
+    """Drops slivers narrower than width and pieces smaller than area (um2), which Mn.a and Mn.d forbid."""
+    half = int(round(width / 2 / layout.dbu))
+    region = region.sized(-half).sized(half) & region
+    return region.with_area(int(area / layout.dbu ** 2), None, False)
+
+
+def shielded_run(top, terminals, lane_x, rail_top, vss):
+    """Coaxial run of the shielded net: a Metal2 core from each terminal along its row to a lane, which joins them
+    all, under a Metal3 roof and over a Metal1 floor, with Metal2 walls beside it.  Floor, walls and roof keep their
+    spacing to every other net's metal and are cut where it passes; each is tied to the next by Via1 and Via2, and
+    the lane's roof runs down to the VSS rail."""
+    half = WIRE / 2
+    ys = [y for _, y in terminals]
+    lane = pya.DBox(lane_x - half, min(ys) - half, lane_x + half, max(ys) + half)
+
+    # core, bands and walls along each segment
+    cores, floors, walls = [lane], [lane.enlarged(SHIELD_HALF - half, SHIELD_HALF - half)], []
+    for side in (-1, 1):
+        walls.append(pya.DBox(lane_x + side * WALL_OFFSET - half, lane.bottom - SHIELD_HALF + half,
+                              lane_x + side * WALL_OFFSET + half, lane.top + SHIELD_HALF - half))
+    for x, y in terminals:
+        left, right = min(x, lane_x), max(x, lane_x)
+        cores.append(pya.DBox(left - half, y - half, right + half, y + half))
+        floors.append(pya.DBox(left - half, y - SHIELD_HALF, right + SHIELD_HALF, y + SHIELD_HALF))
+        for side in (-1, 1):
+            walls.append(pya.DBox(left - half, y + side * WALL_OFFSET - half, right, y + side * WALL_OFFSET + half))
+    core = to_region(cores).merged()
+    roofs = floors + [pya.DBox(lane_x - SHIELD_HALF, rail_top - 0.5, lane_x + SHIELD_HALF, lane.bottom)]
+
+    # other nets' metal
+    others = {}
+    for layer in (M1, M2, M3):
+        drawn = pya.Region(top.begin_shapes_rec(layer_index(layer)))
+        others[layer] = drawn - to_region(bounds for shape_layer, bounds in vss if shape_layer == layer)
+
+    # The core may touch only the metal that carries a terminal.
+    points = [pya.DPoint(x, y).to_itype(layout.dbu) for x, y in terminals]
+    for polygon in others[M2].interacting(core.sized(int(SPACE[M2] / layout.dbu))).each():
+        if not any(polygon.inside(point) for point in points):
+            raise RuntimeError(f"the {SHIELDED} run passes within {SPACE[M2]} um of Metal2 at {polygon.bbox().to_dtype(layout.dbu)}")
+
+    # shields cut round other nets
+    def spaced(layer, extra=0.0):
+        return others[layer].sized(int(round((SPACE[layer] + extra) / layout.dbu)))
+    floor = opened(to_region(floors) - spaced(M1), 0.16, 0.09)
+    roof = opened(to_region(roofs) - spaced(M3), 0.2, 0.144)
+    wall = opened(to_region(walls) - spaced(M2) - core.sized(int(round(0.3 / layout.dbu))), 0.2, 0.144)
+    for layer, region in ((M1, floor), (M2, core), (M2, wall), (M3, roof)):
+        top.shapes(layer_index(layer)).insert(region)
+
+    # ties where wall meets floor and roof, about one a micron
+    reach = CUT[V1] / 2 + 0.055
+    for cut, below, above in ((V1, floor, wall), (V2, wall, roof)):
+        for polygon in (below & above).merged().each():
+            bounds = polygon.bbox().to_dtype(layout.dbu)
+            along = bounds.width() >= bounds.height()
+            length = (bounds.width() if along else bounds.height()) - 2 * reach
+            count = int(length / 1.0) + 1 if length >= 0 else 0
+            for index in range(count):
+                offset = reach + (length / 2 if count == 1 else index * length / (count - 1))
+                x = bounds.left + offset if along else bounds.center().x
+                y = bounds.center().y if along else bounds.bottom + offset
+                test = pya.DBox(x - reach, y - reach, x + reach, y + reach).to_itype(layout.dbu)
+                if (pya.Region(test) - pya.Region(pya.Polygon(polygon))).is_empty():
+                    square(top, cut, x, y, CUT[cut])
+    return lane
 
 
 def build_top(ramp, comparator):
     top = layout.create_cell("vtc")
 
     # block exits
-    ramp_channel, comparator_channel = align(ramp, comparator)
-    ramp_track_y, ramp_edge_x = ramp.exit("RAMP", ramp_channel, "right", inset=0.6)
-    comparator_track_y, comparator_edge_x = comparator.exit("RAMP", comparator_channel, "left", inset=0.6)
+    for block in (ramp, comparator):
+        block.plan()
+        block.build()
     ramp_bias = ramp.exit("IBIAS", ramp.channel_of("IBIAS")[0], "right")
     comparator_bias = comparator.exit("NBIAS", comparator.channel_of("NBIAS")[0], "left")
     reset_exit = ramp.exit("RST", ramp.channel_of("RST")[0], "left")
@@ -776,7 +854,7 @@ def build_top(ramp, comparator):
     # blocks side by side
     ramp_dx, ramp_dy = snap(-ramp.frame.left), snap(-ramp.frame.bottom)
     comparator_dx = snap(ramp.frame.width() + GAP - comparator.frame.left)
-    comparator_dy = snap(ramp_track_y + ramp_dy - comparator_track_y)
+    comparator_dy = snap(-comparator.frame.bottom)
     top.insert(pya.DCellInstArray(ramp.cell.cell_index(), pya.DTrans(ramp_dx, ramp_dy)))
     top.insert(pya.DCellInstArray(comparator.cell.cell_index(), pya.DTrans(comparator_dx, comparator_dy)))
     ramp_frame = ramp.frame.moved(ramp_dx, ramp_dy)
@@ -799,38 +877,22 @@ def build_top(ramp, comparator):
     label(top, M3, (x1 + x2) / 2, vss_top - RAIL_HEIGHT / 2, "VSS", 1.0)
     label(top, M3, (x1 + x2) / 2, vdd_bottom + RAIL_HEIGHT / 2, "VDD", 1.0)
 
-    # RAMP run shielded by VSS
-    ramp_y = snap(ramp_track_y + ramp_dy)
-    x_ramp, x_comparator = snap(ramp_edge_x + ramp_dx), snap(comparator_edge_x + comparator_dx)
-    via(top, V2, x_ramp, ramp_y)
-    via(top, V2, x_comparator, ramp_y)
-    wire(top, M2, x_ramp, ramp_y, x_comparator, ramp_y)
-    label(top, M2, (ramp_frame.right + comparator_frame.left) / 2, ramp_y, "RAMP")
-    shield_width = 2.0
-    box(top, M1, ramp_frame.right, ramp_y - shield_width / 2, comparator_frame.left, ramp_y + shield_width / 2)
-    box(top, M3, ramp_frame.right, ramp_y - shield_width / 2, comparator_frame.left, ramp_y + shield_width / 2)
-    for x in (ramp_frame.right + 0.4, comparator_frame.left - 0.4):
-        for side in (-1, 1):
-            via(top, V1, x, ramp_y + side * 0.65)
-            via(top, V2, x, ramp_y + side * 0.65)
-    x_strap = snap(ramp_frame.right + 1.5)
-    box(top, M4, x_strap - 0.5, vss_top - RAIL_HEIGHT + 0.1, x_strap + 0.5, ramp_y + 0.8)
-    via_array(top, V3, x_strap - 0.5, ramp_y - 0.8, x_strap + 0.5, ramp_y + 0.8)
-    via_array(top, V3, x_strap - 0.5, vss_top - RAIL_HEIGHT + 0.1, x_strap + 0.5, vss_top - 0.1)
-
-    # IBIAS across the gap
+    # IBIAS over the gap in Metal4, above the shielded run's roof
     bias_y_ramp, bias_y_comparator = snap(ramp_bias[0] + ramp_dy), snap(comparator_bias[0] + comparator_dy)
-    for bias_y in (bias_y_ramp, bias_y_comparator):
-        if abs(bias_y - ramp_y) < shield_width / 2 + 0.6:
-            raise RuntimeError(f"IBIAS at y={bias_y} runs into the RAMP shield at y={ramp_y}")
-    x_jog = snap(comparator_frame.left - 1.5)
-    box(top, M3, ramp_frame.right, bias_y_ramp - WIRE / 2, x_jog + 0.2, bias_y_ramp + WIRE / 2)
-    box(top, M3, x_jog - 0.2, bias_y_comparator - WIRE / 2, comparator_frame.left, bias_y_comparator + WIRE / 2)
-    if bias_y_ramp != bias_y_comparator:
-        via(top, V3, x_jog, bias_y_ramp)
-        via(top, V3, x_jog, bias_y_comparator)
-        wire(top, M4, x_jog, bias_y_ramp, x_jog, bias_y_comparator)
-    label(top, M3, ramp_frame.right + 0.6, bias_y_ramp, "IBIAS")
+    x_ramp_side, x_comparator_side = snap(ramp_frame.right - 0.5), snap(comparator_frame.left + 0.5)
+    via(top, V3, x_ramp_side, bias_y_ramp)
+    via(top, V3, x_comparator_side, bias_y_comparator)
+    wire(top, M4, x_ramp_side, bias_y_ramp, x_comparator_side, bias_y_comparator)
+    label(top, M3, ramp_frame.right - 0.15, bias_y_ramp, "IBIAS")
+
+    # shielded RAMP run
+    terminals = [(snap(x + ramp_dx), snap(y + ramp_dy)) for x, y in ramp.terminals]
+    terminals += [(snap(x + comparator_dx), snap(y + comparator_dy)) for x, y in comparator.terminals]
+    vss = [(layer, bounds.moved(ramp_dx, ramp_dy)) for layer, bounds in ramp.vss]
+    vss += [(layer, bounds.moved(comparator_dx, comparator_dy)) for layer, bounds in comparator.vss]
+    vss.append((M3, pya.DBox(x1, vss_top - RAIL_HEIGHT, x2, vss_top)))
+    lane = shielded_run(top, terminals, snap(ramp_frame.right + LANE_OFFSET), vss_top, vss)
+    label(top, M2, lane.center().x, lane.center().y, SHIELDED)
 
     # ports on the outer edges
     ports = ((reset_exit, ramp_dx, ramp_dy, "RST", 1), (input_exit, comparator_dx, comparator_dy, "VIN", -1),

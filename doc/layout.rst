@@ -1,0 +1,106 @@
+Layout of the voltage-to-time cell
+==================================
+
+The layout generator ``boats/layout/vtc.py`` draws the cell ``vtc`` in KLayout from the sizes file, with the kit's
+SG13_dev PCells for every device. ``make gds`` runs it as ``klayout -zz -r`` into ``build/gds/vtc.gds``. The top
+cell holds two blocks side by side, the ramp generator ``vtc_ramp`` on the left and the comparator
+``vtc_comparator`` on the right, with a 6 um gap between their frames.
+
+Floorplan
+---------
+
+Each block is a stack of device rows. Every row has a channel above it, in which the row's nets run as Metal3
+tracks, with Metal2 drops from the pins and Metal4 risers between channels. VSS and VDD come down Metal4 straps at
+the left of each block from Metal3 rails along the bottom and the top of the cell. NMOS rows sit on a ptap to VSS
+and PMOS rows in an n-well on an ntap to VDD. The folded cascodes, their replica and the second-stage pair each
+have an n-well of their own, tied to their source.
+
+The ramp's source array is drawn MPD MPS MPR MPS MPD, so that the reference MPR has a source device on each side
+and a dummy of the same size closes each end. The three HBTs of the comparator, Q1, Q2 and the diode QD, sit in a
+row inside one p+ guard ring on VSS, which also takes the PCells' own substrate rings.
+
+The RAMP run
+------------
+
+RAMP is the one high-impedance node of the cell that every edge of the comparator could disturb, so it leaves the
+channel router and runs as a shielded line. Each of its devices lies at the end of its row nearest the gap: MNS,
+MPK, the clamp junction DCL and the capacitor CR at the right of the ramp block's four rows, and Q2 and QD at the
+left of the comparator's HBT row. From each device a core runs along its row into the gap, where a vertical lane
+joins them all.
+
+=========  ====================  ==========================================================
+Layer      Shape                 Role
+=========  ====================  ==========================================================
+Metal2     0.3 um wide           core, on RAMP
+Metal2     0.3 um wide, 0.3 um   walls on VSS, one each side of the core
+           from the core
+Metal1     1.5 um wide           floor on VSS under the core and walls
+Metal3     1.5 um wide           roof on VSS over the core and walls
+Via1/Via2  about one a micron    ties from each wall to the floor and the roof
+=========  ====================  ==========================================================
+
+The floor, walls and roof keep the kit's spacing to every other net's metal (M1.e 0.22 um, Mn.e 0.24 um for wide
+lines) and are cut wherever another net's metal lies in their way. Inside the comparator the core passes under
+the HBTs' leads, between the base bars and the PCells' rings, and Q2's base and QD's emitter drop to it in Metal2.
+CR's top plate leaves the capacitor to the right through a TopMetal1 strap and a via stack down to the core. The
+lane's roof runs down to the VSS rail, which grounds the whole shield. IBIAS crosses the gap in Metal4, above the
+roof.
+
+The own layout check
+--------------------
+
+``make layout-check`` runs ``boats/layout/check.py`` on ``build/gds/vtc.gds`` and the sizes file. It traces the
+nets through diffusion, poly, contacts, every metal and via, and the labels, and it fails with a message that
+names the place for each of the following.
+
+=================  ========================================================================================
+Check              Fails when
+=================  ========================================================================================
+Ports              a port is not labelled on metal, two labels of one name lie on two nets, or one net
+                   carries two names
+Guard ring         an HBT lies in no closed p+ ring (Activ under pSD) outside its own PCell, the ring's
+                   contacts lie more than 1.5 um apart along its centre line or lack Metal1, or the ring is
+                   not on VSS. The HBT count must equal the sizes file's.
+Source dummies     an array of pmosHV of the MPS size does not begin and end with a device whose gate, source
+                   and drain are all on VDD
+Well spacing       NWell and nBuLay of different nets lie closer than NW.b1, NBL.c or NBL.d
+RAMP shield        RAMP on Metal2 to Metal5, outside the kit's devices, runs more than 1.0 um without VSS on
+                   the metal below and the metal above, or, between the two blocks, more than 1.0 um without
+                   a VSS wall on its own layer within 0.45 um across from either side
+=================  ========================================================================================
+
+The kit's DRC deck joins nets through MOS channels, so it never fires NW.b1, NBL.c and NBL.d between wells whose
+taps are one channel apart, as every own-well PMOS well of the cell is from VDD. The check holds them instead,
+with the kit's values from its deck's ``sg13g2_tech_default.json``.
+
+======  =======  ==================================================================
+Rule    Space    Between shapes of different nets
+======  =======  ==================================================================
+NW.b1   1.8 um   NWell and NWell
+NBL.c   3.2 um   nBuLay and nBuLay, drawn and the deck's own under wide wells
+NBL.d   2.2 um   nBuLay and NWell
+======  =======  ==================================================================
+
+The shield check takes Metal1 and TopMetal1 as the devices' terminals and judges neither, since Metal1 carries the
+MOS strips and contacts and TopMetal1 the capacitor's plate. The 1.0 um allowed gap is a via's pad and the
+spacing on either side, where the run changes layer or meets a device.
+
+On the cell, ``make layout-check`` prints the following.
+
+==========================================  ====================
+Figure                                      Value
+==========================================  ====================
+HBTs, guard rings                           3, 1
+Guard ring contacts, largest gap            166, 1.09 um
+Source array                                dummy, three devices, dummy
+Least NW.b1, NBL.c, NBL.d space             2.2 um, 3.5 um, 2.5 um
+RAMP run on Metal2 to Metal5                147.7 um
+With VSS above and below                    139.8 um
+Longest stretch without                     0.70 um, at QD's emitter
+Between the blocks, with walls              84.0 um, 81.4 um
+Longest side without a wall                 0.30 um
+==========================================  ====================
+
+Two planted faults prove the check, each a ``[[fault]]`` entry that runs ``make layout-check`` on a patched copy.
+``guard_ring`` leaves the guard ring out of the generator, and ``ramp_shield`` draws the core without its floor,
+walls and roof.
