@@ -85,6 +85,10 @@ class NoiseError(Exception):
     """One line naming the file at fault."""
 
 
+class SolutionLeft(NoiseError):
+    """A crossing's analyses found another operating point than the search's."""
+
+
 @dataclasses.dataclass(frozen=True)
 class Crossing:
     """offset is VIN - RAMP at the first stage's null, bias where the spectra and the gain were taken."""
@@ -569,18 +573,26 @@ def measure(netlist: Path, header: str, vdd: float, folder: Path, bench: str | N
         _, finished = run_ngspice(folder, name, compose(text, header, netlist,
                                                         crossing_control(nulls, hint, crossing)),
                                   OPERATING_POINT_FAILED)
+        # A crossing whose analyses left the search's solution is taken again, as one whose operating point failed.
         for index, null, _ in nulls:
+            left = None
             if all((folder / f"{stem}_{index}").is_file() for stem in ("comparator", "ramp", "crossing")):
-                found[index] = read_spectra(folder, index, null)
-                continue
-            if finished:
+                try:
+                    found[index] = read_spectra(folder, index, null)
+                    continue
+                except SolutionLeft as error:
+                    left = error
+            elif finished:
                 raise NoiseError(f"{folder}/{name}.log: the run ended without the files of crossing {index}")
             tries[index] += 1
             if tries[index] == len(ATTEMPTS):
                 raise NoiseError(f"{folder}/{name}.log: the operating point at {null.level:g} V failed "
                                  f"{len(ATTEMPTS)} times, from {BIASES_V[0] * 1e3:g} mV to "
-                                 f"{BIASES_V[-1] * 1e3:g} mV above the null")
-            break
+                                 f"{BIASES_V[-1] * 1e3:g} mV above the null" + (f", the last: {left}" if left else ""))
+
+            # ngspice stops at a failed operating point, so the later crossings did not run
+            if left is None:
+                break
     crossings = [found[index] for index in sorted(found)]
     if not reset_level < crossings[0].level:
         raise NoiseError(f"{folder}: reset level {reset_level:g} V is not below the lowest crossing")
@@ -592,16 +604,16 @@ def read_spectra(folder: Path, index: int, null: Null) -> Crossing:
     where = folder / f"crossing_{index}"
     values = read_values(where, ("difference", "current"))
     if abs(values["difference"] - null.difference) > DIFFERENCE_AGREEMENT_V:
-        raise NoiseError(f"{where}: the first stage's output is {values['difference'] * 1e3:.4g} mV, where the "
+        raise SolutionLeft(f"{where}: the first stage's output is {values['difference'] * 1e3:.4g} mV, where the "
                          f"search found {null.difference * 1e3:.4g} mV, so the analyses left its solution")
     if not null.current > 0 or abs(values["current"] - null.current) > CURRENT_AGREEMENT * null.current:
-        raise NoiseError(f"{where}: the ramp current {values['current']:.4g} A differs from the search's "
+        raise SolutionLeft(f"{where}: the ramp current {values['current']:.4g} A differs from the search's "
                          f"{null.current:.4g} A")
     comparator = folder / f"comparator_{index}"
     frequency, output, source = read_noise(comparator)
     gain = transfer_at(comparator, frequency, output, source, GAIN_HZ)
     if abs(gain / abs(null.slope) - 1) > GAIN_AGREEMENT:
-        raise NoiseError(f"{comparator}: the first stage's gain is {gain:.4g} at {GAIN_HZ:g} Hz against the "
+        raise SolutionLeft(f"{comparator}: the first stage's gain is {gain:.4g} at {GAIN_HZ:g} Hz against the "
                          f"search's slope of {abs(null.slope):.4g}")
     ramp = folder / f"ramp_{index}"
     ramp_frequency, ramp_output, ramp_source = read_noise(ramp)

@@ -63,11 +63,12 @@ first stage's output there must agree with the sweep's within 1 mV, the ramp cur
 admittance at 10 MHz over 2 pi times 10 MHz.
 
 Gmin stepping on the extracted cell fails now and then, at one point and not at its neighbour. A crossing whose
-operating point fails is taken again with 400 Newton iterations a gmin step in place of 50, then at 4.5 mV above
-the null, and last with 1 Tohm from every node to ground (``rshunt``). The last attempt was added for the crossing
-at B at ff_cold, which failed the first three on the cell with the shielded RAMP run. At that corner the shunts
-moved the spectra at A and mid-window by less than 2e-4. A search whose sweep fails is run again with 400
-iterations a point. The figure ``retries`` counts these.
+operating point fails, or whose analyses leave the search's solution by one of the agreements above, is taken again
+with 400 Newton iterations a gmin step in place of 50, then at 4.5 mV above the null, and last with 1 Tohm from
+every node to ground (``rshunt``). The last attempt was added for the crossing at B at ff_cold, which failed the
+first three on the cell with the shielded RAMP run. At that corner the shunts moved the spectra at A and mid-window
+by less than 2e-4. A search whose sweep fails is run again with 400 iterations a point. The figure ``retries``
+counts these.
 
 Node names
 ----------

@@ -325,6 +325,53 @@ def test_a_failed_operating_point_is_taken_again_farther_above_the_null(tmp_path
     assert found.retries == 1 and len(found.crossings) == 3
 
 
+def test_a_crossing_that_left_the_search_is_taken_again(tmp_path, monkeypatch):
+    (tmp_path / "cell.spice").write_text((CASES / "flat.spice").read_text())
+    write_search(tmp_path, search_table())
+    runs = []
+
+    # every crossing runs each time, and crossing 1 comes out 2 mV off the search's output the first time
+    def fake(folder, name, deck, may_fail=None):
+        if name.startswith("search"):
+            write_search(folder, search_table())
+            return "", True
+        biases = [float(line.split("=")[1]) for line in deck.split("\n") if line.startswith("alterparam path=")]
+        indices = [int(line.split("=")[1]) for line in deck.split("\n") if line.startswith("set index")]
+        runs.append((name, indices))
+        for index in indices:
+            found = noise.find_null(noise.read_search(folder / "search.txt"), noise.LEVELS_V[index - 1],
+                                    folder / "search.txt", noise.BIASES_V[1 if len(runs) > 1 else 0])
+            shift = 2e-3 if index == 1 and len(runs) == 1 else 0.0
+            write_crossing(folder, index, difference=found.difference + shift, current=found.current,
+                           gain=abs(found.slope))
+        return "", True
+
+    monkeypatch.setattr(noise, "run_ngspice", fake)
+    monkeypatch.setattr(noise, "renamed", lambda text, cell: (text, {}))
+    found = noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
+    assert runs == [("crossings_1", [1, 2, 3]), ("crossings_2", [1])]
+    assert found.retries == 1 and len(found.crossings) == 3
+
+
+def test_a_crossing_that_leaves_the_search_every_time_fails(tmp_path, monkeypatch):
+    (tmp_path / "cell.spice").write_text((CASES / "flat.spice").read_text())
+    write_search(tmp_path, search_table())
+
+    def fake(folder, name, deck, may_fail=None):
+        if name.startswith("search"):
+            write_search(folder, search_table())
+            return "", True
+        indices = [int(line.split("=")[1]) for line in deck.split("\n") if line.startswith("set index")]
+        for index in indices:
+            write_crossing(folder, index, difference=1.0)
+        return "", True
+
+    monkeypatch.setattr(noise, "run_ngspice", fake)
+    monkeypatch.setattr(noise, "renamed", lambda text, cell: (text, {}))
+    with pytest.raises(noise.NoiseError, match="failed 4 times.*the last: .*left its solution"):
+        noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
+
+
 def test_four_failed_operating_points_fail_the_run(tmp_path, monkeypatch):
     (tmp_path / "cell.spice").write_text((CASES / "flat.spice").read_text())
     write_search(tmp_path, search_table())

@@ -9,10 +9,11 @@ BOATS (Bipolar-Optimised Analog Timing Sizer) sizes the analog half of a pulse-p
 | Device sizes | `design/vtc.sizes.toml` | schematics and layout |
 | Schematics | `xschem/vtc.sch`, `vtc_ramp.sch`, `vtc_comparator.sch` | `build/netlist/vtc.spice` |
 | Layout generator | `boats/layout/vtc.py` (KLayout, SG13_dev PCells) | `build/gds/vtc.gds` |
+| Own layout check | `boats/layout/check.py` and `boats/layout/shield.py` (KLayout Python) | run by `make layout-check` |
 | Testbenches | `benches/*.sp` (ngspice), with post scripts `boats/ramp.py`, `boats/delay.py` and `boats/startup.py`; the noise testbench's decks are written by `boats/noise.py` around the netlist in hand | run by `signoff` |
 | Sign-off configuration | `signoff/vtc.toml`, with the locked `signoff/vtc.limits.toml` | `build/signoff/vtc/` |
 
-The circuit, its ports and its figures are described in `doc/vtc.rst`, the sizing arithmetic in `doc/sizing.rst`, and the equation layer of the sizing tool in `doc/equations.rst`. The starting sizes, the batch runner, the per-corner judge and the optimiser have `doc/start.rst`, `doc/runner.rst`, `doc/judge.rst` and `doc/optimise.rst`, the noise testbench and its transient-noise check `doc/noise.rst` and `doc/jitter.rst`, and the delay and start-up testbenches `doc/delay.rst`.
+The circuit, its ports and its figures are described in `doc/vtc.rst`, its layout and the own layout check in `doc/layout.rst`, the sizing arithmetic in `doc/sizing.rst`, and the equation layer of the sizing tool in `doc/equations.rst`. The starting sizes, the batch runner, the per-corner judge and the optimiser have `doc/start.rst`, `doc/runner.rst`, `doc/judge.rst` and `doc/optimise.rst`, the noise testbench and its transient-noise check `doc/noise.rst` and `doc/jitter.rst`, and the delay and start-up testbenches `doc/delay.rst`.
 
 ## Tools
 
@@ -29,7 +30,7 @@ On a fresh machine, from the repository's root:
 | `make signoff` | builds the netlist and the GDS, then runs `signoff run signoff/vtc.toml` |
 | `make test` | makes a virtual environment with the test requirements and runs the tests |
 
-`bash .ci/run` does both, prints `signoff/pending`, and fails unless sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
+`bash .ci/run` does both, and runs `make layout-check` on the built GDS before the tests. It prints `signoff/pending`, and fails unless sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 `make equations` prints the equation layer's numbers at every corner, device values from one ngspice run of the kit's devices there, and ends with the limits of the plan:
 
