@@ -2,21 +2,23 @@ CI time
 =======
 
 CI must finish within 60 minutes on 2 cores. The table gives ``bash .ci/run`` on a clean clone with an empty HOME
-on this project's build machine, held to two of its cores with ``taskset -c 0,1``, at commit 2795d75, the landing
-of the delay and start-up testbenches.
+on this project's build machine, held to two of its cores with ``taskset -c 0,1``, at commit 3a8ef89, the landing
+of the shielded RAMP run, the own layout check and the planted faults of the ramp and the layout. A sign-off run on
+six other cores shared the machine for its first 18 minutes.
 
 ===================================  ====================
 Step                                 2 cores
 ===================================  ====================
-Netlist and GDS                      1 min 0 s
-Tests, virtual environment included  4 min 52 s
-Sign-off: DRC, LVS and extraction    28 s
-Sign-off: testbenches                35 min 13 s
-Sign-off: planted faults             4 min 37 s
-Whole run                            45 min 44 s
+Netlist and GDS                      1 min 21 s
+Own layout check                     1 s
+Tests, virtual environment included  6 min 45 s
+Sign-off: DRC, LVS and extraction    39 s
+Sign-off: testbenches                34 min 41 s
+Sign-off: planted faults             5 min 19 s
+Whole run                            48 min 9 s
 ===================================  ====================
 
-The whole run took 82 CPU-minutes of user time. The testbenches are 252 runs of ngspice on the R/C-extracted
+The whole run took 88 CPU-minutes of user time. The testbenches are 252 runs of ngspice on the R/C-extracted
 netlist: ramp, delay, startup and vce at the six corners and over 30 mismatch samples at tt, vce again over 30
 samples at ss_cold_3v6, supply at the six corners at 3.3 V, at each corner's own supply and over the 30 samples,
 and noise at the six corners and over the 30 samples.
@@ -24,12 +26,12 @@ and noise at the six corners and over the 30 samples.
 ==========  ======  ==================  ======================================================================
 Testbench   Runs    Median run          Notes
 ==========  ======  ==================  ======================================================================
-ramp        36      7.8 s
-delay       36      12.7 s              one transient of 12.1 us, Gear at a 10 ns step
-startup     36      8.4 s               one transient of 7.1 us, Gear at a 5 ns step
-supply      42      11.1 s
-vce         66      25.2 s              three transients of 10 us, 5 us and 10 us at reltol 1e-4
-noise       36      25.8 s              a search and a crossings run, without KLU
+ramp        36      9.4 s
+delay       36      15.0 s              one transient of 12.1 us, Gear at a 5 ns step
+startup     36      8.2 s               one transient of 7.1 us, Gear at a 5 ns step
+supply      42      13.8 s
+vce         66      20.3 s              three transients of 10 us, 5 us and 10 us at reltol 1e-4
+noise       36      20.4 s              a search and a crossings run, without KLU
 ==========  ======  ==================  ======================================================================
 
 A run's time is from its netlist to its last file, with two runs sharing the two cores.
@@ -52,6 +54,14 @@ cores and, an hour later, 29.8 s alone on one core.
 At commit 1f268e8, with four testbenches, the same run took 39 min 13 s and 72 CPU-minutes, with the testbenches
 at 31 min 24 s and median runs of 8.3 s for ramp, 14.2 s for supply, 30.8 s for vce and 16.9 s for noise.
 
-The faults group runs the two planted faults of the equation layer, which rerun the prediction test with its
-noise testbench on the schematic, and the tail-tenth fault, which builds the cell with the fault and runs
-``input_noise_corners`` on it, six noise runs, and once more on the clean copy.
+At commit 2795d75, the landing of the delay and start-up testbenches, the same run took 45 min 44 s and 82
+CPU-minutes: tests 4 min 52 s, testbenches 35 min 13 s with the delay testbench at a 10 ns step (median 12.7 s),
+and faults 4 min 37 s for three faults.
+
+The faults group runs nine planted faults. The two of the equation layer rerun the prediction test with its noise
+testbench on the schematic. The tail-tenth fault builds the cell with the fault and runs ``input_noise_corners`` on
+it, six noise runs. The two faults of the own layout check rebuild the GDS and run ``make layout-check``, and
+``cmim_spacing`` rebuilds it for DRC. ``ramp_short_bias`` builds the cell for LVS, ``ramp_no_cascode`` runs
+``ramp_nonlinearity_corners`` on its extracted cell, six ramp runs, and ``ramp_short_bias_ramp`` runs
+``ramp_nonlinearity``, 30 ramp runs. Run alone with ``--only faults``, the group first runs every row on the clean
+copy, which took 20 to 25 minutes on three or four cores.

@@ -96,10 +96,10 @@ Second simulation
 
 ``tests/test_delay.py`` runs the testbench and its post script on the schematic's netlist at tt, then the same
 circuit at a 0.25 ns step with the default integration, whose edges ngspice's own ``meas`` statements time from
-each RST fall. At commit 2795d75 the testbench gives delays of 10.97 ns to 11.06 ns and a spread of 0.092 ns. The
-finer run gives 11.00 ns to 11.09 ns and a spread of 0.092 ns, 0.01 ns to 0.04 ns later at each level. A run at
-0.5 ns gave a spread of 0.123 ns, so the finer run's step is 0.25 ns. The test holds each delay
-within 0.1 ns and the spread within 30 %. OUT's falling edge in place of its rising edge, or RAMP's crossing
+each RST fall. At commit 3a8ef89, with its 5 ns step, the testbench gives delays of 10.98 ns to 11.06 ns and a
+spread of 0.079 ns. The finer run gives 11.00 ns to 11.09 ns and a spread of 0.092 ns, 0.01 ns to 0.04 ns later at
+each level. A run at 0.5 ns gave a spread of 0.123 ns, so the finer run's step is 0.25 ns. The test holds each
+delay within 0.1 ns and the spread within 30 %. OUT's falling edge in place of its rising edge, or RAMP's crossing
 taken on the reset edge, moves a delay by hundreds of nanoseconds.
 
 Start-up testbench
@@ -130,29 +130,29 @@ Figure                  Meaning                                                 
 Results
 -------
 
-The figures are from ``signoff run signoff/vtc.toml`` in ``.ci/run`` at commit 2795d75, on the R/C-extracted
+The figures are from ``signoff run signoff/vtc.toml`` in ``.ci/run`` at commit 3a8ef89, on the R/C-extracted
 netlist. Samples are the 30 mismatch samples at tt.
 
 =============  ==========  ==============  =====================  ===========  ================  ============
 Corner         Spread      RST to OUT      Conversion error       Delay        Lost conversions  Start-up
 =============  ==========  ==============  =====================  ===========  ================  ============
-tt             0.145 ns    243.6 ns        0.059 %                15.3 ns      0                 796 ns
-ss_hot         0.158 ns    260.3 ns        0.041 %                15.7 ns      1                 1801 ns
-ff_cold        0.120 ns    224.6 ns        0.069 %                15.0 ns      0                 788 ns
-sf             0.123 ns    260.3 ns        0.052 %                15.5 ns      0                 803 ns
-fs             0.158 ns    226.1 ns        0.078 %                15.2 ns      0                 788 ns
-ss_cold_3v6    0.199 ns    250.8 ns        0.058 %                15.8 ns      1                 1794 ns
-samples        0.115 ns    223.9 ns        0.038 %                14.0 ns      0                 784 ns
-               to 0.174    to 260.3 ns     to 0.066 %             to 17.0 ns                     to 807 ns
+tt             0.156 ns    247.5 ns        0.065 %                15.3 ns      0                 798 ns
+ss_hot         0.163 ns    264.1 ns        0.057 %                15.7 ns      1                 1803 ns
+ff_cold        0.140 ns    228.6 ns        0.074 %                15.0 ns      0                 790 ns
+sf             0.115 ns    264.1 ns        0.059 %                15.5 ns      0                 805 ns
+fs             0.126 ns    230.1 ns        0.054 %                15.2 ns      0                 791 ns
+ss_cold_3v6    0.180 ns    254.5 ns        0.054 %                15.8 ns      1                 1796 ns
+samples        0.116 ns    234.0 ns        0.042 %                13.4 ns      0                 789 ns
+               to 0.180    to 266.5 ns     to 0.071 %             to 16.8 ns                     to 810 ns
 =============  ==========  ==============  =====================  ===========  ================  ============
 
 The delay column gives the largest of the nine delays. Every conversion at every corner and sample has one OUT
 edge.
 
-At ss_hot and ss_cold_3v6 the first conversion after power-up comes 1.4 ns and 3.3 ns late, 1.6 LSB and 4.0 LSB.
-In that first ramp the time from A to B is 1.2 ns and 3.3 ns longer than when settled and the reset level 2 mV to
+At ss_hot and ss_cold_3v6 the first conversion after power-up comes 1.3 ns and 3.2 ns late, 1.5 LSB and 3.7 LSB.
+In that first ramp the time from A to B is 1.1 ns and 3.2 ns longer than when settled and the reset level 2 mV to
 4 mV lower, so the ramp's bias is still settling 550 ns after VDD is full. The second conversion lies within
-0.1 LSB. The row allows one lost conversion.
+0.2 LSB. The row allows one lost conversion.
 
 Crossings
 ~~~~~~~~~

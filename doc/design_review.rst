@@ -70,8 +70,14 @@ First review
      - serious
      - Without the ramp cascode a long source alone may still meet the 0.1 % row, so the named fault may pass.
      - The equation layer predicts the figure first; the source is never shortened to catch the fault.
-     - The equation layer's ``no_cascode`` predicts 0.016 % to 0.028 % (``make equations``), so the fault is
-       expected to pass the row; ``vtc_faults:ramp_no_cascode`` waits for its patch.
+     - The equation layer's ``no_cascode`` predicts 0.016 % to 0.028 % for the source alone (``make equations``).
+       ``tests/faults/ramp_no_cascode.patch`` ties MPK's source to RAMP in the schematic and the layout, and the
+       faults group of ``signoff run signoff/vtc.toml`` at commit 3a8ef89 judges it on
+       ``ramp_nonlinearity_corners``. The extracted cell gives 0.078 % to 0.092 % (ss_hot) under the fault,
+       against 0.021 % to 0.038 % without it, so the fault passes the 0.1 % row and stands as
+       ``miss:ramp_no_cascode``. The fault adds 0.047 % to 0.056 %, 2.0 to 3.5 times the prediction. The
+       relation holds the source's output conductance alone, and the runs do not separate what else RAMP now
+       moves, such as the source's filtered gate through its drain-gate capacitance.
    * - 8
      - serious
      - A 200-ramp transient-noise testbench at every corner and sample would take several CPU-hours.
@@ -228,27 +234,27 @@ Figures
 -------
 
 The worst value of each row above, on the R/C-extracted netlist, from ``signoff run signoff/vtc.toml`` in
-``.ci/run`` at commit 2795d75: at the six corners, and over the 30 mismatch samples at tt, and at ss_cold_3v6 where
+``.ci/run`` at commit 3a8ef89: at the six corners, and over the 30 mismatch samples at tt, and at ss_cold_3v6 where
 a row draws them there.
 
 ==============================  =======  =======================  ==============================
 Row                             Finding  Worst corner             Worst sample
 ==============================  =======  =======================  ==============================
-``last_stage_low``              1        0.059 V at ss_hot        0.045 V
-``last_stage_high``             1        0.025 V at sf            0.020 V
+``last_stage_low``              1        0.045 V at sf            0.045 V
+``last_stage_high``             1        0.026 V at sf            0.020 V
 ``out_toggles``                 1        5 at every corner        5 in every sample
 ``out_toggles_delay``           1        9 at every corner        9 in every sample
-``pair_vce_in_window``          2        0.533 V at sf            0.528 V
-``delay_spread``                2, 11    0.199 ns at ss_cold_3v6  0.174 ns
-``hbt_vce``                     3, 13    1.095 V at ss_cold_3v6   1.000 V at tt, 1.102 V at ss_cold_3v6
-``hbt_reverse_vbe``             4        0.958 V at ff_cold       0.902 V
-``rst_to_out``                  5        260.3 ns at sf           260.3 ns
+``pair_vce_in_window``          2        0.533 V at sf            0.544 V
+``delay_spread``                2, 11    0.180 ns at ss_cold_3v6  0.180 ns
+``hbt_vce``                     3, 13    1.095 V at ss_cold_3v6   1.000 V at tt, 1.103 V at ss_cold_3v6
+``hbt_reverse_vbe``             4        0.958 V at ff_cold       0.903 V
+``rst_to_out``                  5        264.1 ns at sf           266.5 ns
 ``ramp_nonlinearity``           6, 10    0.038 % at ss_hot        0.032 %
-``input_noise``                 9        0.507 mV at fs           0.506 mV
-``open_bias_supply``            14       0.0018 uA at ss_hot      not run
+``input_noise``                 9        0.504 mV at fs           0.506 mV
+``open_bias_supply``            14       0.0019 uA at ss_hot      not run
 ``open_bias_out_low``           14       8.9 uV at ff_cold        not run
-``reset_diode_current``         case 1   5.1 nA at ss_hot         not run
-``conversion_nonlinearity``     case 1   0.078 % at fs            0.066 %
+``reset_diode_current``         case 1   5.2 nA at ss_hot         not run
+``conversion_nonlinearity``     case 1   0.074 % at ff_cold       0.071 %
 ``startup_lost``                         1 at ss_hot              0
 ==============================  =======  =======================  ==============================
 

@@ -112,8 +112,8 @@ Fault               Prediction                                                 O
 tail_tenth          total 1.04 mV to 1.60 mV against the 1.0 mV row, because   caught at every corner; closest at
                     the folding sources and loads refer to the input through   ss_cold_3v6
                     a pair gm that falls tenfold
-ramp_no_cascode     0.016 % to 0.028 % against the 0.1 % row, with the source  not caught; the fault stays a listed
-                    losing 0.19 % to 0.33 % of its current over the window     miss once it is planted
+ramp_no_cascode     0.016 % to 0.028 % against the 0.1 % row, with the source  not caught; 0.078 % to 0.092 % on
+                    losing 0.19 % to 0.33 % of its current over the window     the extracted cell, a listed miss
 ==================  =========================================================  ===================================
 
 Predictions against ngspice

@@ -46,6 +46,11 @@ CR's top plate leaves the capacitor to the right through a TopMetal1 strap and a
 lane's roof runs down to the VSS rail, which grounds the whole shield. IBIAS crosses the gap in Metal4, above the
 roof.
 
+On the netlist of ``signoff extract signoff/vtc.toml vtc`` at commit 9eb0550, RAMP's capacitors to nets other than
+VSS sum to 2.4 fF, against 12.0 fF at commit c680ed3 before the shield, of which 1.05 fF went to VIN and 0.91 fF to
+RST. Its capacitance to VSS rose from 20 fF to 65 fF, 2.2 % of the ramp capacitor's 2 pF, and the ramp window at
+ss_hot from 220 ns to 224 ns.
+
 The own layout check
 --------------------
 
@@ -85,7 +90,7 @@ The shield check takes Metal1 and TopMetal1 as the devices' terminals and judges
 MOS strips and contacts and TopMetal1 the capacitor's plate. The 1.0 um allowed gap is a via's pad and the
 spacing on either side, where the run changes layer or meets a device.
 
-On the cell, ``make layout-check`` prints the following.
+On the cell, ``make layout-check`` at commit 3a8ef89 prints the following.
 
 ==========================================  ====================
 Figure                                      Value
@@ -101,6 +106,26 @@ Between the blocks, with walls              84.0 um, 81.4 um
 Longest side without a wall                 0.30 um
 ==========================================  ====================
 
-Two planted faults prove the check, each a ``[[fault]]`` entry that runs ``make layout-check`` on a patched copy.
-``guard_ring`` leaves the guard ring out of the generator, and ``ramp_shield`` draws the core without its floor,
-walls and roof.
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` and a ``[[fault]]`` entry of ``signoff/vtc.toml``, which signoff plants
+in a copy of the project. The two faults of the own check run ``make layout-check`` there and must make it print
+the text given.
+
+====================  ===========================================================  ==================================
+Fault                 Patch                                                        Caught by
+====================  ===========================================================  ==================================
+guard_ring            the generator draws no guard ring round the HBTs             own check, "lies in no closed p+
+                                                                                   ring outside its PCell"
+ramp_shield           the RAMP core is drawn without its floor, walls and roof     own check, "without VSS on Metal1
+                                                                                   and Metal3"
+cmim_spacing          the row of CF1, CF2 and CLAMP closes up until CF1 and CF2's  ``drc``, MIM.b
+                      MIM shapes stand 0.595 um apart, under the 0.60 um of MIM.b
+ramp_short_bias       a Metal1 bar ties MPK's RAMP strip to its gate bar, PCG      ``lvs``
+ramp_short_bias_ramp  the same patch, judged on the ramp                           ``spec:ramp_nonlinearity``, over
+                                                                                   the samples at tt
+====================  ===========================================================  ==================================
+
+The shorted ramp never reaches B at ss_hot, so the corner copy of the nonlinearity row ends there in a run error,
+which signoff does not count as a catch. The row over the samples at tt gives a figure in every sample.

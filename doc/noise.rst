@@ -148,23 +148,24 @@ the band.
 Results
 -------
 
-The figures come from the sign-off run of ``.ci/run`` at commit 1f268e8 on the R/C-extracted netlist. Every
+The figures come from the sign-off run of ``.ci/run`` at commit 3a8ef89 on the R/C-extracted netlist. Every
 corner and all 30 samples at tt converge.
 
 =============  ==========  ==========  ==========  ==========  =====================  =============  ========
 Corner         comp_mv     ramp_mv     ktc_mv      total_mv    ``ramp_capacitor_mv``  R (kohm)       retries
 =============  ==========  ==========  ==========  ==========  =====================  =============  ========
-tt             0.154       0.467       0.045       0.494       0.424                  14.8           0
-ss_hot         0.178       0.451       0.047       0.487       0.400                  17.6           0
-ff_cold        0.122       0.473       0.042       0.490       0.436                  12.4           1
-sf             0.160       0.454       0.043       0.483       0.412                  15.0           2
-fs             0.148       0.483       0.047       0.507       0.439                  14.5           2
-ss_cold_3v6    0.113       0.408       0.038       0.425       0.370                  13.2           2
+tt             0.154       0.465       0.045       0.492       0.422                  14.7           0
+ss_hot         0.178       0.449       0.046       0.485       0.399                  17.6           0
+ff_cold        0.123       0.470       0.041       0.488       0.434                  12.4           4
+sf             0.160       0.452       0.043       0.482       0.409                  15.0           0
+fs             0.148       0.480       0.047       0.504       0.436                  14.5           0
+ss_cold_3v6    0.113       0.406       0.038       0.423       0.368                  13.1           1
 =============  ==========  ==========  ==========  ==========  =====================  =============  ========
 
-Each corner's worst crossing is B. Over the 30 samples at tt the totals run from 0.478 mV to 0.506 mV, the worst
-at sample 12, so ``input_noise`` holds with 0.494 mV to spare and ``input_noise_corners`` with 0.493 mV at fs.
-Of the 36 runs, 21 needed no retry, 10 one, 4 two and 1 three. The ramp source dominates at B, where it has
+Each corner's worst crossing is B. Over the 30 samples at tt the totals run from 0.480 mV to 0.506 mV, the worst
+at sample 9, so ``input_noise`` holds with 0.494 mV to spare and ``input_noise_corners`` with 0.496 mV at fs.
+Of the 36 runs, 27 needed no retry, 7 one, 1 two and 1 four. That one is ff_cold, whose search ran twice and whose
+crossing at B came only at the last attempt, with the shunts. The ramp source dominates at B, where it has
 integrated longest, and the reset path adds 8 % to 13 % to its term.
 
 At tt on the schematic (``python -m boats.noise --corner tt``) the comparator gives 0.178 mV, the ramp source
@@ -172,8 +173,8 @@ At tt on the schematic (``python -m boats.noise --corner tt``) the comparator gi
 the reset path was in the ramp term.
 
 Each noise run prints the time of its ngspice processes to ``command.log``. At tt on the extracted netlist the
-search took 7.8 s and the crossings 9.6 s in the two-core run of commit 2795d75 in ``doc/ci_time.rst``, and 5.9 s
-and 8.6 s in that of commit 1f268e8.
+search took 5.1 s and the crossings 9.0 s in the two-core run of commit 3a8ef89 in ``doc/ci_time.rst``, 7.8 s and
+9.6 s in that of commit 2795d75, and 5.9 s and 8.6 s in that of commit 1f268e8.
 
 Checks against a second calculation
 -----------------------------------

@@ -29,15 +29,15 @@ a reset level and OUT falls. When RST goes low, RAMP rises, crosses the window a
 rises a few nanoseconds after RAMP passes VIN, so the time from RST falling to OUT rising carries the sample.
 
 The levels below are the ramp testbench's on the R/C-extracted netlist at the six corners, from ``signoff run
-signoff/vtc.toml`` in ``.ci/run`` at commit 2795d75.
+signoff/vtc.toml`` in ``.ci/run`` at commit 3a8ef89.
 
 =====================  ==================
 Quantity               Over the corners
 =====================  ==================
 Reset level            0.90 V to 1.01 V
-Slope                  4.5 V/us to 5.7 V/us
-Window, A to B         174 ns to 220 ns
-Top clamp              2.73 V to 3.00 V
+Slope                  4.5 V/us to 5.6 V/us
+Window, A to B         178 ns to 224 ns
+Top clamp              2.73 V to 2.98 V
 =====================  ==================
 
 The conversion itself is timed by the delay and start-up testbenches (``doc/delay.rst``) in the same run.
@@ -45,10 +45,10 @@ The conversion itself is timed by the delay and start-up testbenches (``doc/dela
 ==============================  =========================  =========================
 Quantity                        Over the corners           Over the samples at tt
 ==============================  =========================  =========================
-Delay, RAMP = VIN to OUT        14.9 ns to 15.8 ns         13.8 ns to 17.0 ns
-Delay spread over the window    0.120 ns to 0.199 ns       0.115 ns to 0.174 ns
-RST falling to OUT at B         224.6 ns to 260.3 ns       223.9 ns to 260.3 ns
-Straight-line error             0.041 % to 0.078 %         0.038 % to 0.066 %
+Delay, RAMP = VIN to OUT        14.9 ns to 15.8 ns         13.3 ns to 16.8 ns
+Delay spread over the window    0.115 ns to 0.180 ns       0.116 ns to 0.180 ns
+RST falling to OUT at B         228.6 ns to 264.1 ns       234.0 ns to 266.5 ns
+Straight-line error             0.054 % to 0.074 %         0.042 % to 0.072 %
 Conversions lost at power-up    0, and 1 at ss_hot and     0
                                 ss_cold_3v6
 ==============================  =========================  =========================
@@ -59,7 +59,7 @@ a mirror load, then a common-source stage and two inverters.
 
 The noise testbench measures the input-referred noise at the crossing at A, mid-window and B, which the row
 ``input_noise`` holds at 1.0 mV. On the R/C-extracted netlist the worst over the corners and the 30 samples is
-0.507 mV at fs, most of it from the ramp source at B. ``doc/noise.rst`` gives the method and the figures.
+0.506 mV in tt sample 9, most of it from the ramp source at B. ``doc/noise.rst`` gives the method and the figures.
 
 Without bias
 ------------

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import shutil
@@ -42,6 +43,27 @@ def run_module(module, *args, env=None):
     """A post script as signoff runs it, from the project's root."""
     return subprocess.run([sys.executable, "-m", module, *args], cwd=ROOT, capture_output=True, text=True, env=env,
                           timeout=60)
+
+
+def script_module(path):
+    """A script of tests/cases loaded as a module, so that a test can call it."""
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_wrapped_generator(folder, wrapper):
+    """The layout generator run inside a wrapper script, which finds it as script; returns the run and its GDS."""
+    script = folder / "wrapper.py"
+    script.write_text(wrapper)
+    gds = folder / "vtc.gds"
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
+    run = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"script={ROOT / 'boats' / 'layout' / 'vtc.py'}",
+                          "-rd", f"sizes={SIZES}", "-rd", f"output={gds}"], env=env, capture_output=True, text=True,
+                         timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run, gds
 
 
 def spoiled(path, spoil):

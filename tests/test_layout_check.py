@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import os
 import re
@@ -11,11 +10,11 @@ import pya
 import pytest
 
 from boats.layout import check
+from conftest import run_wrapped_generator, script_module
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "tests" / "cases" / "layout"
 CASES = None            # written by the fixture below
-GENERATOR = ROOT / "boats" / "layout" / "vtc.py"
 SIZES = ROOT / "design" / "vtc.sizes.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 UNREADABLE = ("empty.gds", "not_gds.gds", "truncated.gds")
@@ -42,9 +41,7 @@ def run_check(gds, sizes=SIZES):
 @pytest.fixture(scope="module", autouse=True)
 def written_cases(tmp_path_factory):
     global CASES
-    spec = importlib.util.spec_from_file_location("make_cases", SOURCE / "make_cases.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
+    generator = script_module(SOURCE / "make_cases.py")
     generator.FOLDER = tmp_path_factory.mktemp("layout_cases")
     generator.main()
     CASES = generator.FOLDER
@@ -295,15 +292,7 @@ for width, count in drawn:
 
 @pytest.fixture(scope="module")
 def cell(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cell")
-    wrapper = folder / "counted.py"
-    wrapper.write_text(WRAPPER)
-    gds = folder / "vtc.gds"
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-    env["KLAYOUT_PATH"] = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout"
-    run = subprocess.run(["klayout", "-zz", "-r", str(wrapper), "-rd", f"script={GENERATOR}", "-rd", f"sizes={SIZES}",
-                          "-rd", f"output={gds}"], env=env, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
+    run, gds = run_wrapped_generator(tmp_path_factory.mktemp("cell"), WRAPPER)
     rings = [(float(width), int(count))
              for width, count in re.findall(r"contact_ring width (\S+) contacts (\d+)", run.stdout)]
     return gds, rings, run_check(gds)

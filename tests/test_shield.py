@@ -1,5 +1,3 @@
-import importlib.util
-import os
 import re
 import subprocess
 import sys
@@ -9,13 +7,11 @@ import pya
 import pytest
 
 from boats.layout import check, shield
+from conftest import run_wrapped_generator, script_module
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "tests" / "cases" / "shield"
 CASES = None            # written by the fixture below
-GENERATOR = ROOT / "boats" / "layout" / "vtc.py"
-SIZES = ROOT / "design" / "vtc.sizes.toml"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def judged(name):
@@ -28,9 +24,7 @@ def judged(name):
 @pytest.fixture(scope="module", autouse=True)
 def written_cases(tmp_path_factory):
     global CASES
-    spec = importlib.util.spec_from_file_location("generate", SOURCE / "generate.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
+    generator = script_module(SOURCE / "generate.py")
     CASES = tmp_path_factory.mktemp("shield_cases")
     generator.main(CASES)
     yield CASES
@@ -134,14 +128,7 @@ namespace["main"](sizes, output)
 
 
 def test_shielded_length_matches_the_generators_core(tmp_path):
-    wrapper = tmp_path / "counted.py"
-    wrapper.write_text(WRAPPER)
-    gds = tmp_path / "vtc.gds"
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-    env["KLAYOUT_PATH"] = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout"
-    run = subprocess.run(["klayout", "-zz", "-r", str(wrapper), "-rd", f"script={GENERATOR}", "-rd", f"sizes={SIZES}",
-                          "-rd", f"output={gds}"], env=env, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
+    run, gds = run_wrapped_generator(tmp_path, WRAPPER)
     core = float(re.search(r"core (\S+) um", run.stdout).group(1))
 
     layout, top = check.load(gds)
