@@ -606,7 +606,9 @@ def read_spectra(folder: Path, index: int, null: Null) -> Crossing:
     if abs(values["difference"] - null.difference) > DIFFERENCE_AGREEMENT_V:
         raise SolutionLeft(f"{where}: the first stage's output is {values['difference'] * 1e3:.4g} mV, where the "
                          f"search found {null.difference * 1e3:.4g} mV, so the analyses left its solution")
-    if not null.current > 0 or abs(values["current"] - null.current) > CURRENT_AGREEMENT * null.current:
+    if not null.current > 0:
+        raise NoiseError(f"{where}: the search's ramp current is {null.current:.4g} A")
+    if abs(values["current"] - null.current) > CURRENT_AGREEMENT * null.current:
         raise SolutionLeft(f"{where}: the ramp current {values['current']:.4g} A differs from the search's "
                          f"{null.current:.4g} A")
     comparator = folder / f"comparator_{index}"

@@ -271,6 +271,14 @@ def test_a_crossing_off_the_search_fails(tmp_path, values, message):
         noise.read_spectra(tmp_path, 1, NULL)
 
 
+def test_a_search_without_ramp_current_fails_without_a_retry(tmp_path):
+    write_crossing(tmp_path, 1)
+    null = noise.Null(1.1, 1e-4, 3.1e-3, 100.0, -0.021, -7.0, 0.0, {})
+    with pytest.raises(noise.NoiseError, match="search's ramp current is 0 A") as raised:
+        noise.read_spectra(tmp_path, 1, null)
+    assert not isinstance(raised.value, noise.SolutionLeft)
+
+
 def test_a_crossing_just_inside_its_agreements_passes(tmp_path):
     write_crossing(tmp_path, 1, difference=-0.0219, current=10.45e-6, gain=7.3)
     assert noise.read_spectra(tmp_path, 1, NULL).gain == pytest.approx(7.3)
@@ -295,81 +303,70 @@ def test_a_spectrum_with_a_zero_input_density_fails(tmp_path):
 
 # the crossings' runs and their retries
 
-def test_a_failed_operating_point_is_taken_again_farther_above_the_null(tmp_path, monkeypatch):
-    (tmp_path / "cell.spice").write_text((CASES / "flat.spice").read_text())
-    write_search(tmp_path, search_table())
-    runs = []
-
-    # crossing 2 fails at the first bias, then every crossing runs
+def crossings_runner(runs, write):
+    """A stand-in for run_ngspice. The search writes its table, and each crossings run records (name, indices,
+    biases) in runs and calls write(folder, run, index, bias) for its crossings in turn; a False from it is a
+    failed operating point, at which ngspice stops."""
     def fake(folder, name, deck, may_fail=None):
         if name.startswith("search"):
             write_search(folder, search_table())
             return "", True
-        biases = [float(line.split("=")[1]) for line in deck.split("\n") if line.startswith("alterparam path=")]
-        runs.append((name, biases))
-        indices = [int(line.split("=")[1]) for line in deck.split("\n") if line.startswith("set index")]
-        for index, path in zip(indices, biases):
-            if index == 2 and len(runs) == 1:
+        lines = deck.split("\n")
+        indices = [int(line.split("=")[1]) for line in lines if line.startswith("set index")]
+        biases = [float(line.split("=")[1]) for line in lines if line.startswith("alterparam path=")]
+        runs.append((name, indices, biases))
+        for index, bias in zip(indices, biases):
+            if write(folder, len(runs), index, bias) is False:
                 return "", False
-            found = noise.find_null(noise.read_search(folder / "search.txt"), noise.LEVELS_V[index - 1],
-                                    folder / "search.txt", noise.BIASES_V[0 if len(runs) == 1 or index != 2 else 1])
-            write_crossing(folder, index, difference=found.difference, current=found.current,
-                           gain=abs(found.slope))
         return "", True
+    return fake
 
-    monkeypatch.setattr(noise, "run_ngspice", fake)
+
+def write_at_null(folder, index, attempt, shift=0.0):
+    """Crossing files that agree with the search at the attempt's bias, the first stage's output moved by shift."""
+    found = noise.find_null(noise.read_search(folder / "search.txt"), noise.LEVELS_V[index - 1],
+                            folder / "search.txt", noise.BIASES_V[attempt])
+    write_crossing(folder, index, difference=found.difference + shift, current=found.current,
+                   gain=abs(found.slope))
+
+
+def measure_with(tmp_path, monkeypatch, write):
+    (tmp_path / "cell.spice").write_text((CASES / "flat.spice").read_text())
+    write_search(tmp_path, search_table())
+    runs = []
+    monkeypatch.setattr(noise, "run_ngspice", crossings_runner(runs, write))
     monkeypatch.setattr(noise, "renamed", lambda text, cell: (text, {}))
-    found = noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
-    assert [name for name, _ in runs] == ["crossings_1", "crossings_2"]
-    assert len(runs[0][1]) == 3 and len(runs[1][1]) == 2
+    return noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path), runs
+
+
+def test_a_failed_operating_point_is_taken_again_farther_above_the_null(tmp_path, monkeypatch):
+    # crossing 2 fails at the first bias, then every crossing runs
+    def write(folder, run, index, bias):
+        if index == 2 and run == 1:
+            return False
+        write_at_null(folder, index, 1 if index == 2 else 0)
+
+    found, runs = measure_with(tmp_path, monkeypatch, write)
+    assert [(name, indices) for name, indices, _ in runs] == [("crossings_1", [1, 2, 3]), ("crossings_2", [2, 3])]
     assert found.retries == 1 and len(found.crossings) == 3
 
 
 def test_a_crossing_that_left_the_search_is_taken_again(tmp_path, monkeypatch):
-    (tmp_path / "cell.spice").write_text((CASES / "flat.spice").read_text())
-    write_search(tmp_path, search_table())
-    runs = []
-
     # every crossing runs each time, and crossing 1 comes out 2 mV off the search's output the first time
-    def fake(folder, name, deck, may_fail=None):
-        if name.startswith("search"):
-            write_search(folder, search_table())
-            return "", True
-        biases = [float(line.split("=")[1]) for line in deck.split("\n") if line.startswith("alterparam path=")]
-        indices = [int(line.split("=")[1]) for line in deck.split("\n") if line.startswith("set index")]
-        runs.append((name, indices))
-        for index in indices:
-            found = noise.find_null(noise.read_search(folder / "search.txt"), noise.LEVELS_V[index - 1],
-                                    folder / "search.txt", noise.BIASES_V[1 if len(runs) > 1 else 0])
-            shift = 2e-3 if index == 1 and len(runs) == 1 else 0.0
-            write_crossing(folder, index, difference=found.difference + shift, current=found.current,
-                           gain=abs(found.slope))
-        return "", True
+    def write(folder, run, index, bias):
+        write_at_null(folder, index, 1 if run > 1 else 0, 2e-3 if index == 1 and run == 1 else 0.0)
 
-    monkeypatch.setattr(noise, "run_ngspice", fake)
-    monkeypatch.setattr(noise, "renamed", lambda text, cell: (text, {}))
-    found = noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
-    assert runs == [("crossings_1", [1, 2, 3]), ("crossings_2", [1])]
+    found, runs = measure_with(tmp_path, monkeypatch, write)
+    assert [(name, indices) for name, indices, _ in runs] == [("crossings_1", [1, 2, 3]), ("crossings_2", [1])]
     assert found.retries == 1 and len(found.crossings) == 3
 
 
 def test_a_crossing_that_leaves_the_search_every_time_fails(tmp_path, monkeypatch):
-    (tmp_path / "cell.spice").write_text((CASES / "flat.spice").read_text())
-    write_search(tmp_path, search_table())
+    def write(folder, run, index, bias):
+        write_crossing(folder, index, difference=1.0)
 
-    def fake(folder, name, deck, may_fail=None):
-        if name.startswith("search"):
-            write_search(folder, search_table())
-            return "", True
-        indices = [int(line.split("=")[1]) for line in deck.split("\n") if line.startswith("set index")]
-        for index in indices:
-            write_crossing(folder, index, difference=1.0)
-        return "", True
-
-    monkeypatch.setattr(noise, "run_ngspice", fake)
-    monkeypatch.setattr(noise, "renamed", lambda text, cell: (text, {}))
     with pytest.raises(noise.NoiseError, match="failed 4 times.*the last: .*left its solution"):
-        noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
+        measure_with(tmp_path, monkeypatch, write)
 
 
 def test_four_failed_operating_points_fail_the_run(tmp_path, monkeypatch):

@@ -514,6 +514,18 @@ def least_gaps(first: pya.Region, second: pya.Region, search_dbu: int) -> tuple[
     return best
 
 
+def sole_name(names: set, result: Result, unknown: str, several: str) -> str | None:
+    """The one name in names, or None with a failure: unknown when there is none, several followed by the names
+    when there are more."""
+    if not names:
+        result.failures.append(unknown)
+        return None
+    if len(names) > 1:
+        result.failures.append(f"{several} {' and '.join(sorted(names))}")
+        return None
+    return next(iter(names))
+
+
 def check_wells(nets: Nets) -> Result:
     result = Result("wells")
     dbu = nets.dbu
@@ -521,20 +533,15 @@ def check_wells(nets: Nets) -> Result:
     ntaps = (nets.flat(ACTIV) - nets.flat(PSD) - nets.flat(NSD_BLOCK)) & wells
 
     # a well's net is its ntap's
-    well_net = {}
     well_by_net = {}
     for well in wells.each():
         where = span(well.bbox().to_dtype(dbu))
         taps = [nets.net_at(ACTIV, tap) for tap in ntaps.interacting(pya.Region(well)).each()]
         names = {nets.name(net) for net in taps if net is not None and not nets.shapes(net, M1).is_empty()}
-        if not names:
-            result.failures.append(f"NWell {where} holds no contacted ntap, so its net is unknown")
+        net = sole_name(names, result, f"NWell {where} holds no contacted ntap, so its net is unknown",
+                        f"NWell {where} holds ntaps of")
+        if net is None:
             continue
-        if len(names) > 1:
-            result.failures.append(f"NWell {where} holds ntaps of {' and '.join(sorted(names))}")
-            continue
-        net = names.pop()
-        well_net[id(well)] = net
         well_by_net.setdefault(net, pya.Region()).insert(well)
 
     # drawn nBuLay and the deck's own under wide wells, each on the net of what it touches
@@ -546,13 +553,10 @@ def check_wells(nets: Nets) -> Result:
         shape_region = pya.Region(shape)
         names = {net for net, region in well_by_net.items() if not region.interacting(shape_region).is_empty()}
         names |= {nets.name_at(ACTIV, tap) for tap in ntaps.interacting(shape_region).each()} - {None}
-        if not names:
-            result.failures.append(f"nBuLay {where} touches no tapped NWell, so its net is unknown")
-            continue
-        if len(names) > 1:
-            result.failures.append(f"nBuLay {where} joins wells of {' and '.join(sorted(names))}")
-            continue
-        nbulay_by_net.setdefault(names.pop(), pya.Region()).insert(shape)
+        net = sole_name(names, result, f"nBuLay {where} touches no tapped NWell, so its net is unknown",
+                        f"nBuLay {where} joins wells of")
+        if net is not None:
+            nbulay_by_net.setdefault(net, pya.Region()).insert(shape)
 
     # the three rules between nets
     search = round(WELL_SEARCH / dbu)

@@ -28,7 +28,10 @@ class ShieldError(Exception):
 def device_metal(layout, top, layer):
     """Shapes of one layer that belong to kit devices, in the top cell's coordinates."""
     region = db.Region()
-    shapes = db.RecursiveShapeIterator(layout, top, layout.layer(*layer))
+    index = layout.find_layer(*layer)
+    if index is None:
+        return region
+    shapes = db.RecursiveShapeIterator(layout, top, index)
     while not shapes.at_end():
         if shapes.cell().name.split("$")[0] in DEVICE_CELLS and not shapes.shape().is_text():
             region.insert(shapes.shape().polygon.transformed(shapes.trans()))
