@@ -24,9 +24,13 @@ build/netlist/vtc.spice: $(SCHEMATICS) design/vtc.sizes.toml $(VENV)/done Makefi
 # layout from the generator
 gds: build/gds/vtc.gds
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and removes them,
+# so generators that start together, as the planted faults' builds do, can lose each other's. Each run gets a
+# temporary folder of its own.
 build/gds/vtc.gds: boats/layout/vtc.py design/vtc.sizes.toml
 	mkdir -p build/gds
-	klayout -zz -r boats/layout/vtc.py -rd sizes=design/vtc.sizes.toml -rd output=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r boats/layout/vtc.py -rd sizes=design/vtc.sizes.toml \
+	    -rd output=$@; status=$$?; rm -rf $$scratch; exit $$status
 	test -s $@
 
 # own layout check: guard ring, source dummies, well spacing and the RAMP shield

@@ -341,8 +341,11 @@ AREA_LINE = re.compile(r"wrote \S+: ([\d.]+) x ([\d.]+) um, (\d+) um2")
 
 
 def area(sizes_file: Path, folder: Path) -> float:
+    # The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and removes
+    # them, so each candidate's generator takes the candidate's folder as its own.
     environment = dict(os.environ, PDK_ROOT=str(ngspice.pdk_root()), PDK=ngspice.KIT,
-                       KLAYOUT_PATH=str(ngspice.pdk_root() / ngspice.KIT / "libs.tech" / "klayout"))
+                       KLAYOUT_PATH=str(ngspice.pdk_root() / ngspice.KIT / "libs.tech" / "klayout"),
+                       TMPDIR=str(folder.resolve()))
     if shutil.which("klayout") is None:
         raise OptimiseError("klayout is not on PATH")
     done = subprocess.run(["klayout", "-zz", "-r", str(GENERATOR.resolve()), "-rd", f"sizes={sizes_file.resolve()}",
