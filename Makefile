@@ -105,6 +105,12 @@ study-pnp: build/netlist/vtc.spice build/gds/vtc.gds benches/pnp_variant.py benc
 
 .PHONY: study-pnp
 
+# noise testbench over a fresh draw of samples at ff_cold and ss_hot, run outside CI
+noise-draw: build/netlist/vtc.spice build/gds/vtc.gds $(VENV)/done
+	signoff sim signoff/vtc.toml noise --corner ss_hot,ff_cold --samples 40 --seed 22122027 --out build/study/noise_draw
+
+.PHONY: noise-draw
+
 clean:
 	rm -rf build
 

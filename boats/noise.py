@@ -40,9 +40,12 @@ OFFSET_MAX_V = 0.06
 # with it within this much, or the transient was not settled or the sweep followed another solution.
 RESET_AGREEMENT_V = 5e-3
 
-# The search's sweep passes the later stages' trip at each null, where a point can fail to follow from the last and
-# the fresh operating point that ngspice then tries can fail too. The sweep is run again with 400 iterations a point.
-SEARCHES = ("", ".option itl2=400\n")
+# The search's sweep passes the later stages' trip at each null, where Y and the output inverters swing by volts
+# within a few millivolts of VIN. Newton's step across it, and the gmin and source stepping after a failed one, fail
+# on some samples at ff_cold, and which ones depends on the options as much as on the sample (doc/noise.rst). A lost
+# sweep is run again with 400 iterations a point, then with 1 Tohm from every node to ground as well, then with the
+# shunts alone.
+SEARCHES = ("", "itl2=400", "itl2=400 rshunt=1e12", "rshunt=1e12")
 
 # crossings
 # Gmin stepping on the extracted cell fails at some corners within ngspice's 50 iterations a step. A crossing whose
@@ -541,14 +544,18 @@ def measure(netlist: Path, header: str, vdd: float, folder: Path, bench: str | N
     text, names = renamed(bench if bench is not None else BENCH.read_text(), cell)
     crossing, _ = renamed(CROSSING.read_text(), cell)
 
-    # search, again with 400 iterations a point where the sweep loses its way
+    # search, taken again with other options where the sweep loses its way
     for attempt, options in enumerate(SEARCHES, 1):
         for stem in ("search.txt", "reset.txt"):
             (folder / stem).unlink(missing_ok=True)
-        _, finished = run_ngspice(folder, f"search_{attempt}", compose(text, header + options, netlist),
-                                  OPERATING_POINT_FAILED if attempt < len(SEARCHES) else None)
+        added = f".option {options}\n" if options else ""
+        _, finished = run_ngspice(folder, f"search_{attempt}", compose(text, header + added, netlist),
+                                  OPERATING_POINT_FAILED)
         if finished:
             break
+    else:
+        raise NoiseError(f"{folder}/search_{len(SEARCHES)}.log: the search's sweep lost its operating point "
+                         f"{len(SEARCHES)} times, with the options {', '.join(repr(item) for item in SEARCHES)}")
     hint = read_values(folder / "reset.txt", ("reset_level",))["reset_level"]
     where = folder / "search.txt"
     table = read_search(where, names)

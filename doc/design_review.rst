@@ -229,6 +229,12 @@ failed. The repair made the testbench a ``command`` bench and extracted the cell
      - ``reset_diode_na`` is listed in the vce bench's ``as_printed``.
      - row ``reset_diode_current``; the same run (``signoff sim signoff/vtc.toml vce --corner ss_cold_3v6
        --samples 40 --seed 21122027``) on the R/C-extracted cell measures it, 0.0014 nA at the nominal corner.
+   * - A draw of 40 samples at ff_cold left ``input_noise`` without a figure on three of them. Their searches lost
+       the sweep where it passes the later stages' trip near a null, on both attempts.
+     - A lost search is taken again with 1 Tohm from every node to ground, with and without 400 iterations a
+       point, after the two attempts of before.
+     - ``make noise-draw`` (``doc/noise.rst``), which gives all 82 runs their figures; the search tests of
+       ``tests/test_noise.py``.
 
 Figures
 -------

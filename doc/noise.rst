@@ -67,8 +67,63 @@ operating point fails, or whose analyses leave the search's solution by one of t
 with 400 Newton iterations a gmin step in place of 50, then at 4.5 mV above the null, and last with 1 Tohm from
 every node to ground (``rshunt``). The last attempt was added for the crossing at B at ff_cold, which failed the
 first three on the cell with the shielded RAMP run. At that corner the shunts moved the spectra at A and mid-window
-by less than 2e-4. A search whose sweep fails is run again with 400 iterations a point. The figure ``retries``
-counts these.
+by less than 2e-4. A search whose sweep fails is run again with 400 iterations a point, then with the shunts as
+well, then with the shunts alone, as the next section explains. The figure ``retries`` counts these.
+
+Lost searches at ff_cold
+------------------------
+
+At ff_cold about half the searches lose their sweep at the first attempt. The loss comes where the sweep passes a
+null. There the first stage's output goes through the second stage's trip, and the output inverters switch. On
+sample 220270002 of the draw below the sweep held every point up to PATH 261, with VIN 2.0 mV above RAMP at
+mid-window and Y at 0.21 V, and Newton's step to PATH 262 failed. Swept from PATH 255 in steps of 0.01, Y rises to
+0.55 V within the next 40 uV of VIN, and the step after that fails too. On the sweep that held, with the shunts
+below, Y stands at 3.58 V at PATH 262. After the failed step ngspice tries dynamic gmin, true gmin and source
+stepping, and all three fail, so the sweep stops there.
+
+The three samples that gave no figure lost both attempts of that time, none and ``itl2=400``, at the same trip:
+220270002 and 220270036 at mid-window, 220270020 at B. An earlier account said that their first search converged,
+which was wrong. Smaller steps do not help. In steps of 0.0005 from PATH 255 the sweep on sample 220270002 fails at
+its second point. Which samples lose the sweep depends on the options, that is on Newton's iterates, more than on
+where the null lies. Runs of the 41 first searches of the draw at ff_cold, with the decks of the sign-off run, gave
+these losses.
+
+=========================================  ==============
+Options of the search                      Sweeps lost
+=========================================  ==============
+none                                       23 of 41
+``itl2=400``                               5 of 41
+``rshunt=1e12``                            2 of 41
+``itl2=400 rshunt=1e12``                   0 of 41
+=========================================  ==============
+
+No sample lost all four. Two other repairs were tried on those decks and fail as well. A sweep taken up again
+one or two points past the lost one, from a fresh operating point with the last good point's voltages as nodesets,
+failed on five of the six cases. A slow transient along PATH, 50 ns a step of PATH, crossed the trips on 32 of the
+41 and stopped at "timestep too small" in Q2 or QD on the other nine. A probe with the HBTs' self-heating turned off
+still lost the sweep on two of the three samples, so the thermal nodes are not the cause alone.
+
+The driver therefore takes a lost search again with other options, in the order of ``SEARCHES``: none,
+``itl2=400``, ``itl2=400 rshunt=1e12`` and ``rshunt=1e12``. The first two are the attempts that the driver made
+before, so a run that found its figures then finds the same ones now. The 1 Tohm shunts draw under 4 pA from any
+node. Taking the search with the shunts alone on runs that had found their figures without them moved
+``total_mv`` by at most 2.5e-4 on samples 220270001, 220270004 and 220270010 at ff_cold and on the nominal and
+sample 220270001 at ss_hot. On sample 220270010 the crossings then needed one attempt more, and ``comp_mv`` moved
+by 0.5 %. A search that loses its sweep four times fails the run.
+
+``make noise-draw`` runs the draw that found the loss, ``signoff sim signoff/vtc.toml noise --corner ss_hot,ff_cold
+--samples 40 --seed 22122027``, outside CI. CI draws its noise samples at tt alone.
+
+=============  ==================  ====================  ==================================  ==================
+Corner         Runs                ``total_mv`` (mV)     Runs whose search took 1, 2, 3      Worst
+=============  ==================  ====================  ==================================  ==================
+ss_hot         nominal and 40      0.475 to 0.498        41, 0, 0                            sample 220270014
+ff_cold        nominal and 40      0.475 to 0.504        18, 20, 3                           sample 220270014
+=============  ==================  ====================  ==================================  ==================
+
+All 82 runs give their figures. Before the repair the same draw lost samples 220270002, 220270020 and 220270036 at
+ff_cold, and the other 38 runs at ff_cold give the same figures as then, digit for digit. The three that were lost
+give 0.485 mV, 0.483 mV and 0.493 mV, each found with its search's third attempt.
 
 Node names
 ----------
@@ -142,7 +197,7 @@ The driver fails the run when a file is missing or garbled, when a value is not 
 table lacks a column or a row, when the held RAMP's current in reset does not change sign exactly once or rises
 with its level, when the DC reset level lies more than 5 mV from the transient's, when the first stage does not
 cross its null within 60 mV of each level or crosses it more than once, when an analysis leaves the sweep's
-solution, when an operating point fails four times, and when a spectrum lacks 1 kHz or 10 MHz or does not span
+solution, when an operating point fails four times, when the search loses its sweep four times, and when a spectrum lacks 1 kHz or 10 MHz or does not span
 the band.
 
 Results

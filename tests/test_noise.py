@@ -383,24 +383,87 @@ def test_four_failed_operating_points_fail_the_run(tmp_path, monkeypatch):
         noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
 
 
-def test_a_lost_search_is_run_again_with_more_iterations(tmp_path, monkeypatch):
+def search_runner(searches, passes, write=None):
+    """A stand-in for run_ngspice whose search finishes only when passes(deck) holds. Each search records (name,
+    options, whether it may fail) in searches; write(folder, attempt) writes the files of a search, by default a
+    good table after a finished one. The crossings stop the run."""
+    def fake(folder, name, deck, may_fail=None):
+        if not name.startswith("search"):
+            raise noise.NoiseError("stop after the search")
+        # the header, which carries the search's options, follows the title line
+        header = deck.split("\n")[1]
+        options = header[len(".option "):] if header.startswith(".option ") else ""
+        searches.append((name, options, may_fail is not None))
+        finished = passes(deck)
+        if write is not None:
+            write(folder, len(searches), finished)
+        elif finished:
+            write_search(folder, search_table())
+        return "", finished
+    return fake
+
+
+def search_with(tmp_path, monkeypatch, passes, write=None):
     (tmp_path / "cell.spice").write_text((CASES / "flat.spice").read_text())
     searches = []
-
-    def fake(folder, name, deck, may_fail=None):
-        if name.startswith("search"):
-            searches.append((name, ".option itl2=400" in deck, may_fail is not None))
-            if len(searches) == 1:
-                return "", False
-            write_search(folder, search_table())
-            return "", True
-        raise noise.NoiseError("stop after the search")
-
-    monkeypatch.setattr(noise, "run_ngspice", fake)
+    monkeypatch.setattr(noise, "run_ngspice", search_runner(searches, passes, write))
     monkeypatch.setattr(noise, "renamed", lambda text, cell: (text, {}))
+    return searches
+
+
+def test_a_lost_search_is_run_again_with_more_iterations(tmp_path, monkeypatch):
+    searches = search_with(tmp_path, monkeypatch, lambda deck: "itl2=400" in deck)
     with pytest.raises(noise.NoiseError, match="stop after the search"):
         noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
-    assert searches == [("search_1", False, True), ("search_2", True, False)]
+    assert searches == [("search_1", "", True), ("search_2", "itl2=400", True)]
+
+
+def test_a_search_lost_without_the_shunts_is_taken_with_them(tmp_path, monkeypatch):
+    searches = search_with(tmp_path, monkeypatch, lambda deck: "rshunt=1e12" in deck)
+    with pytest.raises(noise.NoiseError, match="stop after the search"):
+        noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
+    assert searches == [("search_1", "", True), ("search_2", "itl2=400", True),
+                        ("search_3", "itl2=400 rshunt=1e12", True)]
+
+
+def test_a_search_lost_only_with_more_iterations_is_taken_with_the_shunts_alone(tmp_path, monkeypatch):
+    searches = search_with(tmp_path, monkeypatch, lambda deck: "rshunt=1e12" in deck and "itl2" not in deck)
+    with pytest.raises(noise.NoiseError, match="stop after the search"):
+        noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
+    assert [options for _, options, _ in searches] == list(noise.SEARCHES)
+
+
+def test_a_search_lost_every_way_fails_the_run(tmp_path, monkeypatch):
+    searches = search_with(tmp_path, monkeypatch, lambda deck: False)
+    with pytest.raises(noise.NoiseError, match=r"search_4\.log: the search's sweep lost its operating point 4 times"):
+        noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
+    assert len(searches) == len(noise.SEARCHES)
+
+
+def test_a_lost_search_leaves_no_table_for_the_next(tmp_path, monkeypatch):
+    # the first search writes its files and fails, the second finishes without any
+    def write(folder, attempt, finished):
+        if attempt == 1:
+            write_search(folder, search_table())
+
+    search_with(tmp_path, monkeypatch, lambda deck: "itl2=400" in deck, write)
+    with pytest.raises(noise.NoiseError, match="reset.txt: the bench wrote no such file"):
+        noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.split("\n", 1)[1], "columns"),
+    (lambda text: text.replace("5.0000000000e-01", "0.5.0", 1), "0.5.0"),
+    (lambda text: "", "empty file"),
+])
+def test_a_garbled_table_from_a_later_search_fails(tmp_path, monkeypatch, edit, message):
+    def write(folder, attempt, finished):
+        if finished:
+            write_search(folder, edit(search_table()))
+
+    search_with(tmp_path, monkeypatch, lambda deck: "itl2=400" in deck, write)
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.measure(tmp_path / "cell.spice", "", 3.3, tmp_path)
 
 
 @pytest.mark.parametrize("hint, fails", [(0.946 + 0.0051, True), (0.946 - 0.0051, True), (0.946 + 0.0049, False)])

@@ -75,3 +75,4 @@ in the documents that name them.
 |---|---|
 | `signoff sim signoff/vtc_crossings.toml ramp vce supply delay startup --corner cross_ss_cold_3v0,cross_ff_hot_3v0,cross_ss_rc_bcs,cross_ff_rc_wcs --samples 0` | the crossings of the corner ranges |
 | `make study-pnp` | the clamp and VIN junctions as the kit's vertical PNP |
+| `make noise-draw` | the noise testbench on a fresh draw of 40 samples at ss_hot and ff_cold |
