@@ -112,7 +112,8 @@ sample 220270001 at ss_hot. On sample 220270010 the crossings then needed one at
 by 0.5 %. A search that loses its sweep four times fails the run.
 
 ``make noise-draw`` runs the draw that found the loss, ``signoff sim signoff/vtc.toml noise --corner ss_hot,ff_cold
---samples 40 --seed 22122027``, outside CI. CI draws its noise samples at tt alone.
+--samples 40 --seed 22122027``, outside CI. CI draws its noise samples at tt alone. The table gives that draw on
+the cell and driver of commit 66f9751.
 
 =============  ==================  ====================  ==================================  ==================
 Corner         Runs                ``total_mv`` (mV)     Runs whose search took 1, 2, 3      Worst
@@ -204,7 +205,7 @@ Results
 -------
 
 The figures come from the sign-off run of ``.ci/run`` at commit 3a8ef89 on the R/C-extracted netlist. Every
-corner and all 30 samples at tt converge.
+corner and all 30 samples at tt converge. The run at commit 66f9751 gave the same figures and retries.
 
 =============  ==========  ==========  ==========  ==========  =====================  =============  ========
 Corner         comp_mv     ramp_mv     ktc_mv      total_mv    ``ramp_capacitor_mv``  R (kohm)       retries
