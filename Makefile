@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 PYTHON ?= python3
 VENV := .venv
 
-all: netlist gds
+all: netlist gds lef
 
 # netlists from the schematics
 netlist: build/netlist/vtc.spice
@@ -40,6 +40,24 @@ layout-check: build/gds/vtc.gds $(VENV)/done
 check-layout: layout-check
 
 .PHONY: layout-check check-layout
+
+# LEF abstract from the GDS
+lef: build/lef/vtc.lef
+
+build/lef/vtc.lef: build/gds/vtc.gds boats/views/lef.py $(VENV)/done
+	$(VENV)/bin/python -m boats.views.lef --gds build/gds/vtc.gds --out $@
+
+.PHONY: lef
+
+# hand-over views: the LEF, and the datasheet with its plots from the sign-off run in build/signoff/vtc
+# COMMIT names the commit of that run, which is HEAD only when the run was made there.
+COMMIT ?= $(shell git rev-parse --short HEAD)
+RUN_LABEL ?= signoff run signoff/vtc.toml
+views: lef $(VENV)/done
+	$(VENV)/bin/python -m boats.views.datasheet --run build/signoff/vtc --commit $(COMMIT) \
+	    --run-label "$(RUN_LABEL)" --out doc/datasheet.rst
+
+.PHONY: views
 
 # tests run in a virtual environment of their own
 # The package's requirements are read from pyproject.toml and installed alone, since building the package
@@ -81,7 +99,7 @@ characterise: $(VENV)/done build/netlist/vtc.spice
 
 .PHONY: characterise
 
-signoff: netlist gds
+signoff: netlist gds lef
 	signoff run signoff/vtc.toml
 
 # substrate PNP of the clamp and VIN protection junctions, run once outside CI

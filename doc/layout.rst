@@ -106,6 +106,43 @@ Between the blocks, with walls              84.0 um, 81.4 um
 Longest side without a wall                 0.30 um
 ==========================================  ====================
 
+LEF abstract
+------------
+
+``make lef`` runs ``boats/views/lef.py`` on ``build/gds/vtc.gds`` and writes ``build/lef/vtc.lef``, and ``make``
+builds it with the GDS. The abstract holds one macro ``vtc`` of class BLOCK, whose origin and size are the top
+cell's bounding box, with coordinates in microns to the last digit of the database unit. Each port is a pin on the
+pin shape that the generator draws under its label, or on the metal under the label where it draws none. Every
+other piece of metal from Metal1 to TopMetal2, fill included, is an obstruction on its own layer, so that a router
+keeps clear of the RAMP shield, the guard ring and the cell's wiring. The pin shapes are cut out of the
+obstructions.
+
+=====  =========  ======  ======  ===================================================
+Port   Direction  Use     Layer   Pin shape
+=====  =========  ======  ======  ===================================================
+VDD    INOUT      POWER   Metal3  1 um square on the top rail
+VSS    INOUT      GROUND  Metal3  1 um square on the bottom rail
+IBIAS  INPUT      ANALOG  Metal3  0.2 um square at the right edge of the ramp block
+VIN    INPUT      ANALOG  Metal3  0.2 um square on a stub at the cell's right edge
+RST    INPUT      SIGNAL  Metal3  0.2 um square on a stub at the cell's left edge
+RAMP   OUTPUT     ANALOG  Metal2  0.2 um square on the core, in the lane between blocks
+OUT    OUTPUT     SIGNAL  Metal3  0.2 um square on a stub at the cell's right edge
+=====  =========  ======  ======  ===================================================
+
+The pins are as small as the generator's pin shapes. RAMP's lies on the shielded core under the lane's Metal3
+roof, where no router can reach it, and IBIAS's lies inside the cell beside the Metal4 wire that carries IBIAS
+across the gap. Until the generator brings both ports to the cell's edge, ``miss:lef_pin_access`` in
+``signoff/pending`` lists them.
+
+The writer fails with a line that names the port or the file when a port has no label, a label has no metal
+under it or names no port, a pin shape leaves its metal, or the file is no readable GDS whose one top cell is
+``vtc``.
+
+``views/vtc.lef`` is the committed copy of the abstract. A ``[[rebuilt]]`` entry of ``signoff/vtc.toml`` holds it
+equal to the built file, and the cell's ``lef`` key hands it to signoff's ``lef`` check, which wants each pin on
+its own net's metal and all metal under a pin or an obstruction. After a change to the layout, ``make lef`` and a
+copy of ``build/lef/vtc.lef`` to ``views/vtc.lef`` renew it.
+
 Planted faults
 --------------
 

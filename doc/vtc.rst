@@ -21,6 +21,10 @@ RAMP     output     ramp node, for probing and for sharing
 OUT      output     comparator output, 3.3 V logic, rises when RAMP passes VIN; 50 fF load
 =======  =========  ============================================================================
 
+The cell's symbol ``xschem/vtc.sym`` has its pins in the port order of the table, and xschem takes the order of
+the ``.subckt vtc`` line in the netlist from it. ``xschem/vtc_testbench.sch`` is a testbench that places the
+symbol with ideal sources for the supply, IBIAS, VIN and RST, and the 50 fF load on OUT.
+
 Operation
 ---------
 

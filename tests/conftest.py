@@ -81,20 +81,33 @@ def spec():
     return read_spec(LIMITS, TARGETS)
 
 
-@pytest.fixture(scope="session")
-def cell_netlist(tmp_path_factory):
-    """The cell's netlist from the schematics, written by xschem."""
-    folder = tmp_path_factory.mktemp("netlist")
+class XschemError(Exception):
+    """xschem is missing or wrote no netlist."""
+
+
+def xschem_netlist(schematic, folder):
+    """The schematic netlisted into folder with the Makefile's rcfile and flags; returns the netlist."""
+    if shutil.which("xschem") is None:
+        raise XschemError("xschem not found")
 
     # xschem quits without a netlist when $HOME has no .xschem folder, so it gets a home of its own
     home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    rcfile = KIT / "libs.tech" / "xschem" / "xschemrc"
-    subprocess.run(["xschem", "--rcfile", str(rcfile), "-n", "-s", "-q", "-x", "--tcl",
-                    "set undo_type memory; set top_is_subckt 1", "-o", str(folder), "-N", "vtc.spice", "vtc.sch"],
-                   cwd=ROOT / "xschem", env=dict(os.environ, HOME=str(home), PDK_ROOT=str(PDK_ROOT)),
-                   check=True, capture_output=True, timeout=300)
-    netlist = folder / "vtc.spice"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    output = folder / f"{schematic.stem}.spice"
+    run = subprocess.run(["xschem", "--rcfile", str(KIT / "libs.tech" / "xschem" / "xschemrc"), "-n", "-s", "-q",
+                          "-x", "--tcl", "set undo_type memory; set top_is_subckt 1", "-o", str(folder),
+                          "-N", output.name, schematic.name],
+                         cwd=schematic.parent, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, HOME=str(home), PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2"))
+    if run.returncode != 0 or not output.is_file() or output.stat().st_size == 0:
+        raise XschemError(f"xschem wrote no netlist of {schematic.name}: {(run.stdout + run.stderr)[-2000:]}")
+    return output
+
+
+@pytest.fixture(scope="session")
+def cell_netlist(tmp_path_factory):
+    """The cell's netlist from the schematics, written by xschem."""
+    netlist = xschem_netlist(ROOT / "xschem" / "vtc.sch", tmp_path_factory.mktemp("netlist"))
     assert ".subckt vtc_comparator" in netlist.read_text()
     return netlist
 

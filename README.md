@@ -12,8 +12,11 @@ BOATS (Bipolar-Optimised Analog Timing Sizer) sizes the analog half of a pulse-p
 | Own layout check | `boats/layout/check.py` and `boats/layout/shield.py` (KLayout Python) | run by `make layout-check` |
 | Testbenches | `benches/*.sp` (ngspice), with post scripts `boats/ramp.py`, `boats/delay.py` and `boats/startup.py`; the noise testbench's decks are written by `boats/noise.py` around the netlist in hand | run by `signoff` |
 | Sign-off configuration | `signoff/vtc.toml`, with the locked `signoff/vtc.limits.toml` | `build/signoff/vtc/` |
+| Symbol and testbench schematic | `xschem/vtc.sym`, `xschem/vtc_testbench.sch` | placed in readout schematics |
+| LEF abstract | `boats/views/lef.py`, from the GDS | `build/lef/vtc.lef`, committed as `views/vtc.lef` |
+| Datasheet | `boats/views/datasheet.py`, from a sign-off run | `doc/datasheet.rst` and `doc/datasheet/*.png` |
 
-The circuit, its ports and its figures are described in `doc/vtc.rst`, its layout and the own layout check in `doc/layout.rst`, the sizing arithmetic in `doc/sizing.rst`, and the equation layer of the sizing tool in `doc/equations.rst`. The starting sizes, the batch runner, the per-corner judge and the optimiser have `doc/start.rst`, `doc/runner.rst`, `doc/judge.rst` and `doc/optimise.rst`, the noise testbench and its transient-noise check `doc/noise.rst` and `doc/jitter.rst`, and the delay and start-up testbenches `doc/delay.rst`.
+The cell's datasheet, `doc/datasheet.rst`, gives its ports, limits and figures on one page. The circuit, its ports and its figures are described in `doc/vtc.rst`, its layout and the own layout check in `doc/layout.rst`, the sizing arithmetic in `doc/sizing.rst`, and the equation layer of the sizing tool in `doc/equations.rst`. The starting sizes, the batch runner, the per-corner judge and the optimiser have `doc/start.rst`, `doc/runner.rst`, `doc/judge.rst` and `doc/optimise.rst`, the noise testbench and its transient-noise check `doc/noise.rst` and `doc/jitter.rst`, and the delay and start-up testbenches `doc/delay.rst`.
 
 ## Tools
 
@@ -27,7 +30,7 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the netlist and the GDS, then runs `signoff run signoff/vtc.toml` |
+| `make signoff` | builds the netlist, the GDS and the LEF, then runs `signoff run signoff/vtc.toml` |
 | `make test` | makes a virtual environment with the test requirements and runs the tests |
 
 `bash .ci/run` does both, and runs `make layout-check` on the built GDS before the tests. It prints `signoff/pending`, and fails unless sign-off ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
@@ -58,7 +61,7 @@ no_cascode        > 0.1 % to be caught  ss_hot       0.0277 %       -0.0723 %   
 
 It exits with 1 while a limit fails. The failing limit above is listed in `signoff/pending`.
 
-The sizing tool has five more commands. Each is described in the document that the table names.
+The sizing tool has six more commands. Each is described in the document that the table names.
 
 | Command | What it does | Document |
 |---|---|---|
@@ -67,6 +70,7 @@ The sizing tool has five more commands. Each is described in the document that t
 | `python3 -m boats judge FIGURES.csv` | judges per-corner and per-sample figures against every row, with the worst corner and margin of each | `doc/judge.rst` |
 | `make bench-runner` | times the batch ngspice runner against one process per candidate | `doc/runner.rst` |
 | `make characterise` | 200 transient-noise ramps at tt, held against the noise testbench | `doc/jitter.rst` |
+| `make views` | the LEF abstract `build/lef/vtc.lef`, and the datasheet `doc/datasheet.rst` with its plots from the sign-off run in `build/signoff/vtc`; `COMMIT=` names that run's commit | `doc/layout.rst`, `doc/datasheet.rst` |
 
 Some runs stay outside CI, because they are studies of corners or models beyond the specification's. Their figures are
 in the documents that name them.
