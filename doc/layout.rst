@@ -43,8 +43,9 @@ The floor, walls and roof keep the kit's spacing to every other net's metal (M1.
 lines) and are cut wherever another net's metal lies in their way. Inside the comparator the core passes under
 the HBTs' leads, between the base bars and the PCells' rings, and Q2's base and QD's emitter drop to it in Metal2.
 CR's top plate leaves the capacitor to the right through a TopMetal1 strap and a via stack down to the core. The
-lane's roof runs down to the VSS rail, which grounds the whole shield. IBIAS crosses the gap in Metal4, above the
-roof.
+lane's roof runs down to the VSS rail, which grounds the whole shield. The lane goes on under the rail as RAMP's
+port and ends 0.75 um inside the cell's bottom edge, so that its floor and roof stay inside the cell. IBIAS crosses
+the gap in Metal4, above the roof, and a Metal4 branch runs down the gap to the cell's bottom edge as its port.
 
 On the netlist of ``signoff extract signoff/vtc.toml vtc`` at commit 9eb0550, RAMP's capacitors to nets other than
 VSS sum to 2.4 fF, against 12.0 fF at commit c680ed3 before the shield, of which 1.05 fF went to VIN and 0.91 fF to
@@ -90,7 +91,7 @@ The shield check takes Metal1 and TopMetal1 as the devices' terminals and judges
 MOS strips and contacts and TopMetal1 the capacitor's plate. The 1.0 um allowed gap is a via's pad and the
 spacing on either side, where the run changes layer or meets a device.
 
-On the cell, ``make layout-check`` at commit 3a8ef89 prints the following.
+On the cell, ``make layout-check`` at commit COMMIT_PORTS prints the following.
 
 ==========================================  ====================
 Figure                                      Value
@@ -99,10 +100,10 @@ HBTs, guard rings                           3, 1
 Guard ring contacts, largest gap            166, 1.09 um
 Source array                                dummy, three devices, dummy
 Least NW.b1, NBL.c, NBL.d space             2.2 um, 3.5 um, 2.5 um
-RAMP run on Metal2 to Metal5                147.7 um
-With VSS above and below                    139.8 um
+RAMP run on Metal2 to Metal5                154.2 um
+With VSS above and below                    145.9 um
 Longest stretch without                     0.70 um, at QD's emitter
-Between the blocks, with walls              84.0 um, 81.4 um
+Between the blocks, with walls              90.0 um, 87.1 um
 Longest side without a wall                 0.30 um
 ==========================================  ====================
 
@@ -122,17 +123,16 @@ Port   Direction  Use     Layer   Pin shape
 =====  =========  ======  ======  ===================================================
 VDD    INOUT      POWER   Metal3  1 um square on the top rail
 VSS    INOUT      GROUND  Metal3  1 um square on the bottom rail
-IBIAS  INPUT      ANALOG  Metal3  0.2 um square at the right edge of the ramp block
+IBIAS  INPUT      ANALOG  Metal4  0.2 um square at the cell's bottom edge, in the gap
 VIN    INPUT      ANALOG  Metal3  0.2 um square on a stub at the cell's right edge
 RST    INPUT      SIGNAL  Metal3  0.2 um square on a stub at the cell's left edge
-RAMP   OUTPUT     ANALOG  Metal2  0.2 um square on the core, in the lane between blocks
+RAMP   OUTPUT     ANALOG  Metal2  0.2 um square at the core's end, 0.65 um from the bottom edge
 OUT    OUTPUT     SIGNAL  Metal3  0.2 um square on a stub at the cell's right edge
 =====  =========  ======  ======  ===================================================
 
-The pins are as small as the generator's pin shapes. RAMP's lies on the shielded core under the lane's Metal3
-roof, where no router can reach it, and IBIAS's lies inside the cell beside the Metal4 wire that carries IBIAS
-across the gap. Until the generator brings both ports to the cell's edge, ``miss:lef_pin_access`` in
-``signoff/pending`` lists them.
+Every pin lies at the cell's edge. A router reaches RAMP on Metal2 from below the cell, between the two walls,
+which leave 0.3 um either side of a 0.3 um wire, under the VSS rail. IBIAS is reached on Metal4 at the bottom edge,
+and VIN, RST and OUT on Metal3 at the sides.
 
 The writer fails with a line that names the port or the file when a port has no label, a label has no metal
 under it or names no port, a pin shape leaves its metal, or the file is no readable GDS whose one top cell is

@@ -293,10 +293,29 @@ def test_cell_has_seven_pins_on_their_layers(cell):
     gds, text = cell
     macro = read_lef(text)
     layers = {port: list(pin["layers"]) for port, pin in macro["pins"].items()}
-    assert layers == {"VDD": ["Metal3"], "VSS": ["Metal3"], "IBIAS": ["Metal3"], "VIN": ["Metal3"],
+    assert layers == {"VDD": ["Metal3"], "VSS": ["Metal3"], "IBIAS": ["Metal4"], "VIN": ["Metal3"],
                       "RST": ["Metal3"], "RAMP": ["Metal2"], "OUT": ["Metal3"]}
     assert {port: (pin["DIRECTION"], pin["USE"]) for port, pin in macro["pins"].items()} == DIRECTIONS
     assert cover_faults(gds, macro) == []
+
+
+def test_every_pin_of_the_cell_lies_at_its_edge(cell):
+    # RAMP's core ends one shield half-width inside the edge, and the rails' pins sit at their middle
+    _, text = cell
+    macro = read_lef(text)
+    origin_x, origin_y = (-float(value) for value in macro["ORIGIN"].split())
+    width, _, height = macro["SIZE"].split()
+    edge = db.Box(round(origin_x / DBU), round(origin_y / DBU), round((origin_x + float(width)) / DBU),
+                  round((origin_y + float(height)) / DBU))
+    reach = round(1.0 / DBU)
+    for port, pin in macro["pins"].items():
+        box = db.Region()
+        for region in pin["layers"].values():
+            box += region
+        bounds = box.bbox()
+        distance = min(bounds.left - edge.left, edge.right - bounds.right, bounds.bottom - edge.bottom,
+                       edge.top - bounds.top)
+        assert 0 <= distance <= reach, f"{port} lies {distance * DBU:.3f} um inside the cell's edge"
 
 
 def test_committed_lef_is_the_writers(cell):

@@ -31,6 +31,7 @@ SHIELDED = "RAMP"
 WALL_OFFSET = 0.6       # centre of a Metal2 wall from the centre of the core
 SHIELD_HALF = 0.75      # half width of the Metal1 floor and the Metal3 roof
 LANE_OFFSET = 1.5       # lane centre right of the ramp block's frame
+BIAS_EXIT_OFFSET = 1.0  # IBIAS's run down the gap, left of the comparator's frame
 SPACE = {M1: 0.22, M2: 0.24, M3: 0.24}   # M1.e and Mn.e, since floor and roof are wide lines
 
 layout = pya.Layout()
@@ -883,7 +884,12 @@ def build_top(ramp, comparator):
     via(top, V3, x_ramp_side, bias_y_ramp)
     via(top, V3, x_comparator_side, bias_y_comparator)
     wire(top, M4, x_ramp_side, bias_y_ramp, x_comparator_side, bias_y_comparator)
-    label(top, M3, ramp_frame.right - 0.15, bias_y_ramp, "IBIAS")
+
+    # IBIAS down the gap to the cell's bottom edge, where a router can reach its pin
+    rail_bottom = vss_top - RAIL_HEIGHT
+    x_bias = snap(comparator_frame.left - BIAS_EXIT_OFFSET)
+    wire(top, M4, x_bias, bias_y_ramp, x_bias, rail_bottom + WIRE / 2)
+    label(top, M4, x_bias, rail_bottom + 0.1, "IBIAS")
 
     # shielded RAMP run
     terminals = [(snap(x + ramp_dx), snap(y + ramp_dy)) for x, y in ramp.terminals]
@@ -891,8 +897,12 @@ def build_top(ramp, comparator):
     vss = [(layer, bounds.moved(ramp_dx, ramp_dy)) for layer, bounds in ramp.vss]
     vss += [(layer, bounds.moved(comparator_dx, comparator_dy)) for layer, bounds in comparator.vss]
     vss.append((M3, pya.DBox(x1, vss_top - RAIL_HEIGHT, x2, vss_top)))
-    lane = shielded_run(top, terminals, snap(ramp_frame.right + LANE_OFFSET), vss_top, vss)
-    label(top, M2, lane.center().x, lane.center().y, SHIELDED)
+    # The lane runs on under the VSS rail and ends one shield half-width short of the cell's edge, so that its
+    # floor and roof stay inside the cell. A router reaches the core's end on Metal2 between the walls.
+    lane_x = snap(ramp_frame.right + LANE_OFFSET)
+    port_end = (lane_x, snap(rail_bottom + SHIELD_HALF))
+    shielded_run(top, terminals + [port_end], lane_x, vss_top, vss)
+    label(top, M2, *port_end, SHIELDED)
 
     # ports on the outer edges
     ports = ((reset_exit, ramp_dx, ramp_dy, "RST", 1), (input_exit, comparator_dx, comparator_dy, "VIN", -1),
