@@ -91,7 +91,7 @@ The shield check takes Metal1 and TopMetal1 as the devices' terminals and judges
 MOS strips and contacts and TopMetal1 the capacitor's plate. The 1.0 um allowed gap is a via's pad and the
 spacing on either side, where the run changes layer or meets a device.
 
-On the cell, ``make layout-check`` at commit COMMIT_PORTS prints the following.
+On the cell, ``make layout-check`` at commit 96daa2a prints the following.
 
 ==========================================  ====================
 Figure                                      Value
