@@ -1,11 +1,11 @@
-.. Written by boats/views/datasheet.py from signoff run signoff/vtc.toml in .ci/run at commit 66f9751.
+.. Written by boats/views/datasheet.py from signoff run signoff/vtc.toml in .ci/run at commit ccc44fa.
    It is not edited by hand: run the script again on a new run.
 
 Voltage-to-time cell datasheet
 ==============================
 
 This datasheet is written by ``boats/views/datasheet.py`` from the output of signoff run signoff/vtc.toml in .ci/run at
-commit 66f9751, and is not edited by hand. Every value, table and figure below comes from that run, whose verdict was
+commit ccc44fa, and is not edited by hand. Every value, table and figure below comes from that run, whose verdict was
 SIGNOFF OPEN. Its values come from the R/C-extracted layout of the cell.
 
 Function
@@ -45,25 +45,25 @@ its worst value at tt.
 ===================================================================================================================  ==============================  ==========  ==========  ==========  ===========
 Quantity                                                                                                             Figure                          At tt       Least       Greatest    Unit
 ===================================================================================================================  ==============================  ==========  ==========  ==========  ===========
-largest deviation of the ramp from its best-fit line over the 1.0 V swing                                            ``ramp.nonlinearity_pct``       0.030708    0.021456    0.037723    % of swing
-time for the ramp to cross the 1.0 V window, below a quarter of the 1 us ramp period                                 ``ramp.window_ns``              200.99      177.9       223.86      ns
-total input-referred noise at the crossing, ramp and comparator together                                             ``noise.total_mv``              0.49169     0.42282     0.50447     mV rms
-largest minus smallest comparator delay over the input range                                                         ``delay.spread_ns``             0.15649     0.1148      0.17962     ns
-from RST falling to OUT rising with VIN at the top of the window, inside the 450 ns ramp phase                       ``delay.rst_to_out_ns``         247.5       228.56      264.13      ns
-mean supply current at 3.3 V, bias input included                                                                    ``supply.current_ua``           118.48      117.37      120.11      uA
-largest collector-emitter voltage of any HBT, DC and transient, power-up and reset included                          ``vce.vce_max_v``               0.99256     0.64027     1.0948      V
-largest reverse base-emitter voltage of any HBT; the kit's smallest BVEBO is 1.0 V                                   ``vce.vbe_reverse_max_v``       0.89319     0.64027     0.9583      V
+largest deviation of the ramp from its best-fit line over the 1.0 V swing                                            ``ramp.nonlinearity_pct``       0.030881    0.02148     0.037744    % of swing
+time for the ramp to cross the 1.0 V window, below a quarter of the 1 us ramp period                                 ``ramp.window_ns``              201.21      178.12      224.09      ns
+total input-referred noise at the crossing, ramp and comparator together                                             ``noise.total_mv``              0.49167     0.42282     0.50446     mV rms
+largest minus smallest comparator delay over the input range                                                         ``delay.spread_ns``             0.16181     0.1289      0.1631      ns
+from RST falling to OUT rising with VIN at the top of the window, inside the 450 ns ramp phase                       ``delay.rst_to_out_ns``         247.74      228.79      264.36      ns
+mean supply current at 3.3 V, bias input included                                                                    ``supply.current_ua``           118.6       117.4       120.03      uA
+largest collector-emitter voltage of any HBT, DC and transient, power-up and reset included                          ``vce.vce_max_v``               0.99262     0.64029     1.0949      V
+largest reverse base-emitter voltage of any HBT; the kit's smallest BVEBO is 1.0 V                                   ``vce.vbe_reverse_max_v``       0.89319     0.64029     0.9583      V
 area of the whole cell, 0.03 mm2                                                                                     ``vtc.area_um2``                20748       20748       20748       um2
-mean supply current at each corner's own supply                                                                      ``supply.current_ua``           118.48      115.7       121.8       uA
-smallest VCE of the pair while RAMP crosses the window, clear of saturation (finding 2)                              ``vce.vce_window_min_v``        0.58472     0.53271     0.67164     V
-low level of the common-source stage that drives the inverters (finding 1)                                           ``supply.stage_low_v``          0.025941    -0.014131   0.045329    V
-drop of that stage's high level below VDD (finding 1)                                                                ``supply.stage_high_drop_v``    0.018951    0.011885    0.025541    V
+mean supply current at each corner's own supply                                                                      ``supply.current_ua``           118.6       115.71      121.79      uA
+smallest VCE of the pair while RAMP crosses the window, clear of saturation (finding 2)                              ``vce.vce_window_min_v``        0.58497     0.53291     0.67178     V
+low level of the common-source stage that drives the inverters (finding 1)                                           ``supply.stage_low_v``          0.046871    -0.01869    0.046871    V
+drop of that stage's high level below VDD (finding 1)                                                                ``supply.stage_high_drop_v``    0.018983    0.011457    0.025565    V
 OUT rises once in each of five conversions (finding 1)                                                               ``supply.out_rises``            5           5           5           edges
 OUT rises once in each of the delay testbench's nine conversions (finding 1)                                         ``delay.out_rises``             9           9           9           edges
-supply current with IBIAS open, which a floating common-source output would turn into inverter current (finding 14)  ``vce.open_supply_ua``          0.00040139  4.8637e-07  0.0018924   uA
-largest OUT level with IBIAS open (finding 14)                                                                       ``vce.open_out_v``              7.9798e-06  7.1928e-06  8.8978e-06  V
-largest deviation of RST-to-OUT from its best-fit line against VIN over nine levels, as a voltage (case 1)           ``delay.conversion_error_pct``  0.064721    0.053829    0.073623    % of swing
-E-to-RAMP diode current at the end of a reset with VIN = B, which would move the ramp's start with VIN (case 1)      ``vce.reset_diode_na``          0.064674    0.00018006  5.1938      nA
+supply current with IBIAS open, which a floating common-source output would turn into inverter current (finding 14)  ``vce.open_supply_ua``          0.00038813  4.2803e-05  0.0019288   uA
+largest OUT level with IBIAS open (finding 14)                                                                       ``vce.open_out_v``              7.9334e-06  7.1446e-06  8.8936e-06  V
+largest deviation of RST-to-OUT from its best-fit line against VIN over nine levels, as a voltage (case 1)           ``delay.conversion_error_pct``  0.070551    0.039372    0.072356    % of swing
+E-to-RAMP diode current at the end of a reset with VIN = B, which would move the ramp's start with VIN (case 1)      ``vce.reset_diode_na``          0.06483     0.00021458  5.1993      nA
 conversions after power-up whose OUT edge lies more than one LSB from the settled conversion                         ``startup.lost_conversions``    0           0           1           conversions
 ===================================================================================================================  ==============================  ==========  ==========  ==========  ===========
 
@@ -79,18 +79,18 @@ The locked rows of the specification, from signoff/vtc.limits.toml.
 ==============================  ==============================================================================================  =============  ==========  ========  =======================  ========  ==============
 Row                             Holds                                                                                           Limit          Unit        Worst     Where                    Margin    Status
 ==============================  ==============================================================================================  =============  ==========  ========  =======================  ========  ==============
-``ramp_nonlinearity``           largest deviation of the ramp from its best-fit line over the 1.0 V swing                       at most 0.1    % of swing  0.031661  tt sample 9              0.068339  met
-``ramp_window``                 time for the ramp to cross the 1.0 V window, below a quarter of the 1 us ramp period            at most 250    ns          215.6     tt sample 9              34.398    met
-``input_noise``                 total input-referred noise at the crossing, ramp and comparator together                        at most 1      mV rms      0.50577   tt sample 9              0.49423   met
-``delay_spread``                largest minus smallest comparator delay over the input range                                    at most 0.5    ns          0.17987   tt sample 15             0.32013   met
-``rst_to_out``                  from RST falling to OUT rising with VIN at the top of the window, inside the 450 ns ramp phase  at most 400    ns          266.53    tt sample 9              133.47    met
-``supply_current``              mean supply current at 3.3 V, bias input included                                               at most 150    uA          122.06    tt vdd=3.3 sample 16     27.935    met
-``hbt_vce``                     largest collector-emitter voltage of any HBT, DC and transient, power-up and reset included     at most 1.5    V           1.0003    tt sample 6              0.49966   met
-``hbt_reverse_vbe``             largest reverse base-emitter voltage of any HBT; the kit's smallest BVEBO is 1.0 V              at most 1      V           0.90332   tt sample 28             0.096676  met
+``ramp_nonlinearity``           largest deviation of the ramp from its best-fit line over the 1.0 V swing                       at most 0.1    % of swing  0.031609  tt sample 9              0.068391  met
+``ramp_window``                 time for the ramp to cross the 1.0 V window, below a quarter of the 1 us ramp period            at most 250    ns          215.84    tt sample 9              34.162    met
+``input_noise``                 total input-referred noise at the crossing, ramp and comparator together                        at most 1      mV rms      0.50574   tt sample 9              0.49426   met
+``delay_spread``                largest minus smallest comparator delay over the input range                                    at most 0.5    ns          0.20089   tt sample 30             0.29911   met
+``rst_to_out``                  from RST falling to OUT rising with VIN at the top of the window, inside the 450 ns ramp phase  at most 400    ns          266.8     tt sample 9              133.2     met
+``supply_current``              mean supply current at 3.3 V, bias input included                                               at most 150    uA          122.17    tt vdd=3.3 sample 16     27.834    met
+``hbt_vce``                     largest collector-emitter voltage of any HBT, DC and transient, power-up and reset included     at most 1.5    V           1.0004    tt sample 6              0.4996    met
+``hbt_reverse_vbe``             largest reverse base-emitter voltage of any HBT; the kit's smallest BVEBO is 1.0 V              at most 1      V           0.90332   tt sample 28             0.096675  met
 ``cell_area``                   area of the whole cell, 0.03 mm2                                                                at most 30000  um2         20748     the bounding box of vtc  9252.2    met
-``supply_current_all_corners``  mean supply current at each corner's own supply                                                 at most 150    uA          121.8     ff_cold                  28.196    met as stretch
-``hbt_vce_margin``              below the kit's smallest BVCEO of 1.4 V                                                         at most 1.35   V           1.0948    ss_cold_3v6              0.25515   met as stretch
-``hbt_vce_cold_samples``        largest HBT collector-emitter voltage over the mismatch samples at ss, -40 C and 3.6 V          at most 1.5    V           1.1027    ss_cold_3v6 sample 6     0.39735   met
+``supply_current_all_corners``  mean supply current at each corner's own supply                                                 at most 150    uA          121.79    ff_cold                  28.211    met as stretch
+``hbt_vce_margin``              below the kit's smallest BVCEO of 1.4 V                                                         at most 1.35   V           1.0949    ss_cold_3v6              0.2551    met as stretch
+``hbt_vce_cold_samples``        largest HBT collector-emitter voltage over the mismatch samples at ss, -40 C and 3.6 V          at most 1.5    V           1.1027    ss_cold_3v6 sample 6     0.39729   met
 ==============================  ==============================================================================================  =============  ==========  ========  =======================  ========  ==============
 
 The project's own rows, from signoff/vtc.toml: the same figures at every corner, and the findings of the design reviews.
@@ -98,29 +98,29 @@ The project's own rows, from signoff/vtc.toml: the same figures at every corner,
 ===================================  ===================================================================================================================  ============  ===========  ==========  ====================  ========  ======
 Row                                  Holds                                                                                                                Limit         Unit         Worst       Where                 Margin    Status
 ===================================  ===================================================================================================================  ============  ===========  ==========  ====================  ========  ======
-``ramp_nonlinearity_corners``        ramp nonlinearity at every corner                                                                                    at most 0.1   % of swing   0.037723    ss_hot                0.062277  met
-``ramp_window_corners``              ramp window at every corner                                                                                          at most 250   ns           223.86      ss_hot                26.135    met
-``input_noise_corners``              input-referred noise at the crossing at every corner                                                                 at most 1     mV rms       0.50447     fs                    0.49553   met
-``delay_spread_corners``             comparator delay spread over the input range at every corner                                                         at most 0.5   ns           0.17962     ss_cold_3v6           0.32038   met
-``rst_to_out_corners``               RST falling to OUT rising at VIN = B at every corner                                                                 at most 400   ns           264.13      sf                    135.87    met
-``supply_current_corners``           supply current at 3.3 V at every corner                                                                              at most 150   uA           120.11      ff_cold vdd=3.3       29.894    met
-``hbt_vce_corners``                  largest HBT VCE at every corner                                                                                      at most 1.5   V            1.0948      ss_cold_3v6           0.40515   met
-``hbt_reverse_vbe_corners``          largest reverse HBT VBE at every corner                                                                              at most 1     V            0.9583      ff_cold               0.041697  met
-``pair_vce_in_window``               smallest VCE of the pair while RAMP crosses the window, clear of saturation (finding 2)                              at least 0.4  V            0.53271     sf                    0.13271   met
-``last_stage_low``                   low level of the common-source stage that drives the inverters (finding 1)                                           at most 0.3   V            0.045329    sf                    0.25467   met
-``last_stage_high``                  drop of that stage's high level below VDD (finding 1)                                                                at most 0.3   V            0.025541    sf                    0.27446   met
+``ramp_nonlinearity_corners``        ramp nonlinearity at every corner                                                                                    at most 0.1   % of swing   0.037744    ss_hot                0.062256  met
+``ramp_window_corners``              ramp window at every corner                                                                                          at most 250   ns           224.09      ss_hot                25.911    met
+``input_noise_corners``              input-referred noise at the crossing at every corner                                                                 at most 1     mV rms       0.50446     fs                    0.49554   met
+``delay_spread_corners``             comparator delay spread over the input range at every corner                                                         at most 0.5   ns           0.1631      ss_hot                0.3369    met
+``rst_to_out_corners``               RST falling to OUT rising at VIN = B at every corner                                                                 at most 400   ns           264.36      sf                    135.64    met
+``supply_current_corners``           supply current at 3.3 V at every corner                                                                              at most 150   uA           120.03      ff_cold vdd=3.3       29.966    met
+``hbt_vce_corners``                  largest HBT VCE at every corner                                                                                      at most 1.5   V            1.0949      ss_cold_3v6           0.4051    met
+``hbt_reverse_vbe_corners``          largest reverse HBT VBE at every corner                                                                              at most 1     V            0.9583      ff_cold               0.041698  met
+``pair_vce_in_window``               smallest VCE of the pair while RAMP crosses the window, clear of saturation (finding 2)                              at least 0.4  V            0.53291     sf                    0.13291   met
+``last_stage_low``                   low level of the common-source stage that drives the inverters (finding 1)                                           at most 0.3   V            0.046871    tt                    0.25313   met
+``last_stage_high``                  drop of that stage's high level below VDD (finding 1)                                                                at most 0.3   V            0.025565    sf                    0.27443   met
 ``out_toggles``                      OUT rises once in each of five conversions (finding 1)                                                               exactly 5     edges        5           tt                    0         met
-``pair_vce_in_window_samples``       smallest VCE of the pair in the window, over the mismatch samples (finding 2)                                        at least 0.4  V            0.54389     tt sample 19          0.14389   met
-``last_stage_low_samples``           low level of the common-source stage, over the mismatch samples (finding 1)                                          at most 0.3   V            0.044838    tt vdd=3.3 sample 12  0.25516   met
-``last_stage_high_samples``          drop of that stage's high level below VDD, over the mismatch samples (finding 1)                                     at most 0.3   V            0.019808    tt vdd=3.3 sample 24  0.28019   met
+``pair_vce_in_window_samples``       smallest VCE of the pair in the window, over the mismatch samples (finding 2)                                        at least 0.4  V            0.54405     tt sample 19          0.14405   met
+``last_stage_low_samples``           low level of the common-source stage, over the mismatch samples (finding 1)                                          at most 0.3   V            0.046069    tt vdd=3.3 sample 22  0.25393   met
+``last_stage_high_samples``          drop of that stage's high level below VDD, over the mismatch samples (finding 1)                                     at most 0.3   V            0.019826    tt vdd=3.3 sample 24  0.28017   met
 ``out_toggles_samples``              OUT rises once in each of five conversions, over the mismatch samples (finding 1)                                    exactly 5     edges        5           tt vdd=3.3 sample 1   0         met
 ``out_toggles_delay``                OUT rises once in each of the delay testbench's nine conversions (finding 1)                                         exactly 9     edges        9           tt                    0         met
 ``out_toggles_delay_samples``        OUT rises once in each of nine conversions, over the mismatch samples (finding 1)                                    exactly 9     edges        9           tt sample 1           0         met
-``open_bias_supply``                 supply current with IBIAS open, which a floating common-source output would turn into inverter current (finding 14)  at most 1     uA           0.0018924   ss_hot                0.99811   met
-``open_bias_out_low``                largest OUT level with IBIAS open (finding 14)                                                                       at most 0.3   V            8.8978e-06  ff_cold               0.29999   met
-``conversion_nonlinearity``          largest deviation of RST-to-OUT from its best-fit line against VIN over nine levels, as a voltage (case 1)           at most 0.1   % of swing   0.073623    ff_cold               0.026377  met
-``conversion_nonlinearity_samples``  straight-line error of the conversion, over the mismatch samples (case 1)                                            at most 0.1   % of swing   0.071452    tt sample 10          0.028548  met
-``reset_diode_current``              E-to-RAMP diode current at the end of a reset with VIN = B, which would move the ramp's start with VIN (case 1)      at most 50    nA           5.1938      ss_hot                44.806    met
+``open_bias_supply``                 supply current with IBIAS open, which a floating common-source output would turn into inverter current (finding 14)  at most 1     uA           0.0019288   ss_hot                0.99807   met
+``open_bias_out_low``                largest OUT level with IBIAS open (finding 14)                                                                       at most 0.3   V            8.8936e-06  ff_cold               0.29999   met
+``conversion_nonlinearity``          largest deviation of RST-to-OUT from its best-fit line against VIN over nine levels, as a voltage (case 1)           at most 0.1   % of swing   0.072356    fs                    0.027644  met
+``conversion_nonlinearity_samples``  straight-line error of the conversion, over the mismatch samples (case 1)                                            at most 0.1   % of swing   0.072944    tt sample 24          0.027056  met
+``reset_diode_current``              E-to-RAMP diode current at the end of a reset with VIN = B, which would move the ramp's start with VIN (case 1)      at most 50    nA           5.1993      ss_hot                44.801    met
 ``startup_lost``                     conversions after power-up whose OUT edge lies more than one LSB from the settled conversion                         at most 1     conversions  1           ss_hot                0         met
 ``startup_lost_samples``             conversions lost after power-up, over the mismatch samples                                                           at most 1     conversions  0           tt sample 1           1         met
 ===================================  ===================================================================================================================  ============  ===========  ==========  ====================  ========  ======
@@ -176,13 +176,13 @@ Every plot comes from the run named at the top, at tt, and names it in its top l
 .. figure:: datasheet/ramp.png
 
    RAMP at tt from the ramp testbench's waveform, and its error from the least-squares line over A = 1.1 V to B = 2.1 V.
-   The largest error is 0.0307 % of the swing, against the testbench's 0.0307 %.
+   The largest error is 0.0309 % of the swing, against the testbench's 0.0309 %.
 
 .. figure:: datasheet/noise.png
 
    Input-referred noise at the crossing at B = 2.1 V at tt, from the noise testbench's spectra weighted as its driver
-   weights them. The comparator gives 0.154 mV, the ramp source 0.465 mV and kT/C 0.045 mV, 0.492 mV in all. The run
-   printed 0.491689 mV at its worst crossing.
+   weights them. The comparator gives 0.153 mV, the ramp source 0.465 mV and kT/C 0.045 mV, 0.492 mV in all. The run
+   printed 0.491665 mV at its worst crossing.
 
 .. figure:: datasheet/delay.png
 
@@ -211,9 +211,9 @@ lock     n/a     -
 drc      pass    -
 lvs      pass    -
 pex      pass    -
-lef      n/a     -
+lef      pass    -
 spec     pass    -
-rebuilt  n/a     -
+rebuilt  pass    -
 goals    n/a     -
 faults   open    ``ramp_no_cascode``
 =======  ======  ===================
@@ -227,10 +227,7 @@ Item                             What is open
 ``csa:*``                        the CSA and CR-RC shaper are not sized or simulated yet
 ``csa:shaper_drives_vtc``        no testbench lets the shaper drive the voltage-to-time cell yet (second review, case 3)
 ``vtc_layout:well_spacing``      tool: the kit's DRC deck joins nets through MOS channels, so NW.b1, NBL.c and NBL.d never fire between wells whose taps are one channel apart, as every own-well PMOS well of the cell is from VDD; the own layout check (make layout-check, doc/layout.rst) holds all three between wells and nBuLay of different nets
-``views:symbol``                 the xschem symbol of the cell is not drawn yet
-``views:lef``                    the LEF abstract of the cell is not written yet
 ``views:veriloga``               the Verilog-A model compiled with OpenVAF is not written yet
-``views:datasheet``              the datasheet of the cell is not written yet
 ``next:shared_ramp``             one ramp driving several comparators is not built yet
 ``next:csa_layout``              the CSA and shaper have no layout yet
 ``next:tdc_recovery``            the behavioural TDC and non-uniform recovery loop for the 140 kHz tone at 1 MHz are not built yet
