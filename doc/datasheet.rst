@@ -1,12 +1,12 @@
 .. Written by boats/views/datasheet.py from signoff run signoff/vtc.toml in .ci/run at commit ccc44fa.
-   It is not edited by hand: run the script again on a new run.
+   Any edit is lost when the script runs again on a new run.
 
 Voltage-to-time cell datasheet
 ==============================
 
 This datasheet is written by ``boats/views/datasheet.py`` from the output of signoff run signoff/vtc.toml in .ci/run at
-commit ccc44fa, and is not edited by hand. Every value, table and figure below comes from that run, whose verdict was
-SIGNOFF OPEN. Its values come from the R/C-extracted layout of the cell.
+commit ccc44fa, and is written again for each new run. Every value, table and figure below comes from that run, whose
+verdict was SIGNOFF OPEN. Its values come from the R/C-extracted layout of the cell.
 
 Function
 --------

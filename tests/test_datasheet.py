@@ -285,7 +285,7 @@ def test_datasheet_of_the_committed_run(run, tmp_path):
     # the run, the commit and the script first
     assert "signoff run signoff/vtc.toml in .ci/run at commit 66f9751" in lines[0]
     assert "boats/views/datasheet.py" in lines[0]
-    assert "not edited by hand" in lines[1]
+    assert "lost when the script runs again" in lines[1]
 
     # every section in order, every figure written and referred to
     places = [lines.index(title) for title in SECTIONS]

@@ -254,7 +254,7 @@ def test_label_of_no_port_fails(tmp_path):
     ("empty.gds", "empty file"),
     ("not_gds.gds", "not a GDS file"),
     ("truncated.gds", "unreadable GDS"),
-    ("other_top.gds", "the top cell must be vtc alone, and the file's top cells are other"),
+    ("other_top.gds", "no top cell vtc; top cells: other"),
     ("two_tops.gds", "the top cell must be vtc alone, and the file's top cells are spare, vtc"),
 ])
 def test_unreadable_or_foreign_gds_fails_naming_the_file(tmp_path, name, says):

@@ -927,7 +927,7 @@ def render(inputs: Inputs, label: str, commit: str, plots: str) -> str:
     cite = f"*{inputs.document.title}*"
     failing = [outcome for outcome in outcomes if outcome.failing]
     lines = [f".. Written by {SCRIPT} from {label} at commit {commit}.",
-             "   It is not edited by hand: run the script again on a new run.", ""]
+             "   Any edit is lost when the script runs again on a new run.", ""]
     title = "Voltage-to-time cell datasheet"
     lines += [title, "=" * len(title), ""]
     netlists = sorted({value.netlist for value in inputs.values})
@@ -935,7 +935,7 @@ def render(inputs: Inputs, label: str, commit: str, plots: str) -> str:
     source = (f"the {extracted} layout of the cell" if netlists == ["layout"]
               else "the netlists " + ", ".join(literal(name) for name in netlists))
     lines += prose(f"This datasheet is written by {literal(SCRIPT)} from the output of {escape(label)} at commit "
-                   f"{commit}, and is not edited by hand. Every value, table and figure below comes from that run, "
+                   f"{commit}, and is written again for each new run. Every value, table and figure below comes from that run, "
                    f"whose verdict was SIGNOFF {inputs.report.verdict}. Its values come from {source}.")
 
     # function and ports

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from boats.layout.check import CheckError, load
+
 CELL = "vtc"
 FIRST_LINE = "# written by boats/views/lef.py from the cell's GDS; do not edit"
 
@@ -30,8 +32,6 @@ METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "
 # datatypes of every metal
 DRAWING, PIN, FILL, LABEL = 0, 2, 22, 25
 
-GDS_HEADER = b"\x00\x06\x00\x02"
-
 
 class LefError(Exception):
     """One line naming the file or the port at fault."""
@@ -48,25 +48,14 @@ class Abstract:
 # input file
 def read_layout(path: str | Path) -> tuple[db.Layout, db.Cell]:
     path = Path(path)
-    if not path.is_file():
-        raise LefError(f"{path}: no such file")
-    with open(path, "rb") as file:
-        head = file.read(4)
-    if not head:
-        raise LefError(f"{path}: empty file")
-    if head != GDS_HEADER:
-        raise LefError(f"{path}: not a GDS file, it does not start with a GDS HEADER record")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path}: unreadable GDS: {str(error).splitlines()[0]}") from None
-
+        layout, top = load(path)
+    except CheckError as error:
+        raise LefError(str(error).splitlines()[0]) from None
     names = sorted(cell.name for cell in layout.top_cells())
     if names != [CELL]:
         raise LefError(f"{path}: the top cell must be {CELL} alone, and the file's top cells are "
                        f"{', '.join(names) or 'none'}")
-    top = layout.cell(CELL)
     if top.bbox().empty():
         raise LefError(f"{path}: the cell {CELL} is empty")
     return layout, top
