@@ -106,13 +106,14 @@ signoff: netlist gds lef
 # The pnp deck runs on the schematic, since its variant of the cell is written from the schematic's netlist. The
 # ramp testbench then runs on the extracted cell with the PNP, as a deck made from benches/ramp.sp, which also holds
 # the cell itself, since signoff runs no deck without it.
-study-pnp: build/netlist/vtc.spice build/gds/vtc.gds benches/pnp_variant.py benches/pnp.sp benches/ramp.sp
+study-pnp: build/netlist/vtc.spice build/gds/vtc.gds benches/pnp_variant.py benches/pnp.sp benches/ramp.sp \
+    $(VENV)/done
 	mkdir -p build/study
-	$(PYTHON) benches/pnp_variant.py build/netlist/vtc.spice build/study/vtc_pnp.spice
+	$(VENV)/bin/python benches/pnp_variant.py build/netlist/vtc.spice build/study/vtc_pnp.spice
 	signoff sim signoff/vtc_crossings.toml pnp ramp --schematic --samples 0 \
 	    --corner tt,ss_hot,ff_cold,ss_cold_3v6,cross_ff_hot_3v0 --out build/study/pnp
 	signoff extract signoff/vtc.toml vtc
-	$(PYTHON) benches/pnp_variant.py build/extracted/vtc.spice build/study/vtc_pnp_extracted.spice
+	$(VENV)/bin/python benches/pnp_variant.py build/extracted/vtc.spice build/study/vtc_pnp_extracted.spice
 	sed -e 's/^\(xdut .*\) vtc$$/\1 vtc_pnp/' -e '1a .include $$ROOT/build/study/vtc_pnp_extracted.spice' \
 	    -e '/^xdut /a Ijunction vdd junction_ibias 5u' \
 	    -e '/^xdut /a xjunction vdd 0 junction_ibias vin rst junction_ramp junction_out vtc' \

@@ -8,10 +8,17 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from itertools import product
 from pathlib import Path
 
-from boats import noise
+import numpy
+import scipy.integrate
+import scipy.optimize
+import scipy.signal
+from numpy.typing import ArrayLike
+from spicelib import RawRead
+from spicelib.raw.raw_classes import SpiceReadException
+
+from boats import noise, wave
 from boats.ngspice import ERROR, RunnerError, corner_header, corner_libraries, environment, joined, spice_folder
 from boats.spec import LIMITS, TARGETS, SpecError, read_spec
 
@@ -71,9 +78,11 @@ class Source:
     def section_variance(self, index: int) -> float:
         return self.densities[index] * CORNERS_HZ[index] * math.pi / 2
 
-    def density(self, frequency: float) -> float:
-        return self.white + self.rise * frequency ** 2 + math.fsum(
-            density / (1 + (frequency / corner) ** 2) for density, corner in zip(self.densities, CORNERS_HZ))
+    def density(self, frequency: ArrayLike) -> numpy.ndarray:
+        """The fitted density at a frequency or an array of them."""
+        frequency = numpy.asarray(frequency, dtype=float)
+        sections = numpy.asarray(self.densities) / (1 + (frequency[..., None] / numpy.asarray(CORNERS_HZ)) ** 2)
+        return self.white + self.rise * frequency ** 2 + sections.sum(axis=-1)
 
 
 @dataclass(frozen=True)
@@ -139,101 +148,62 @@ class Result:
 
 # fitting the sources
 
-def _solve(matrix: list[list[float]], vector: list[float]) -> list[float] | None:
-    """Gaussian elimination with partial pivoting; None for a singular matrix."""
-    size = len(vector)
-    rows = [row[:] + [value] for row, value in zip(matrix, vector)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            return None
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            factor = rows[row][column] / rows[column][column]
-            for index in range(column, size + 1):
-                rows[row][index] -= factor * rows[column][index]
-    solution = [0.0] * size
-    for row in range(size - 1, -1, -1):
-        known = math.fsum(rows[row][index] * solution[index] for index in range(row + 1, size))
-        solution[row] = (rows[row][size] - known) / rows[row][row]
-    return solution
-
-
-def nonnegative_fit(basis: list[list[float]], target: list[float]) -> list[float]:
-    """Least squares of basis times x against target with x >= 0, trying every set of free unknowns."""
-    count = len(basis[0])
-    best, best_residual = None, math.inf
-    for free in product((False, True), repeat=count):
-        chosen = [index for index in range(count) if free[index]]
-        if not chosen:
-            continue
-        normal = [[math.fsum(row[i] * row[j] for row in basis) for j in chosen] for i in chosen]
-        right = [math.fsum(row[i] * value for row, value in zip(basis, target)) for i in chosen]
-        solved = _solve(normal, right)
-        if solved is None or min(solved) < 0:
-            continue
-        values = [0.0] * count
-        for index, value in zip(chosen, solved):
-            values[index] = value
-        residual = math.fsum((math.fsum(b * x for b, x in zip(row, values)) - value) ** 2
-                             for row, value in zip(basis, target))
-        if residual < best_residual:
-            best, best_residual = values, residual
-    if best is None:
+def nonnegative_fit(basis: ArrayLike, target: ArrayLike) -> list[float]:
+    """Least squares of basis times x against target with x >= 0."""
+    try:
+        found, _ = scipy.optimize.nnls(numpy.asarray(basis, dtype=float), numpy.asarray(target, dtype=float))
+    except RuntimeError as error:
+        raise JitterError(f"the non-negative fit of the noise sources failed: {error}") from None
+    if not numpy.any(found > 0):
         raise JitterError("no non-negative fit of the noise sources exists")
-    return best
+    return found.tolist()
 
 
 def fit_source(points: tuple[tuple[float, float], ...], top: float, rises: bool, what: str) -> Source:
     """White part, sections and an f^2 part fitted on the relative error from the split to the top, and the
     slow band below the split."""
-    inside = [(frequency, density) for frequency, density in points if SPLIT_HZ <= frequency <= top]
-    if len(inside) < 2 * (SECTIONS + 2):
-        raise JitterError(f"{what}: {len(inside)} points between {SPLIT_HZ:g} and {top:g} Hz, too few to fit")
-    if min(density for _, density in inside) <= 0:
+    frequency, density = numpy.asarray(points, dtype=float).reshape(-1, 2).T
+    inside = (frequency >= SPLIT_HZ) & (frequency <= top)
+    fitted_at, measured = frequency[inside], density[inside]
+    if fitted_at.size < 2 * (SECTIONS + 2):
+        raise JitterError(f"{what}: {fitted_at.size} points between {SPLIT_HZ:g} and {top:g} Hz, too few to fit")
+    if measured.min() <= 0:
         raise JitterError(f"{what}: a density of zero between {SPLIT_HZ:g} and {top:g} Hz")
 
     # relative error, so that every frequency weighs the same
-    basis = [[1.0] + ([(frequency / top) ** 2] if rises else []) +
-             [1 / (1 + (frequency / corner) ** 2) for corner in CORNERS_HZ] for frequency, _ in inside]
-    scaled = [[value / density for value in row] for row, (_, density) in zip(basis, inside)]
-    found = nonnegative_fit(scaled, [1.0] * len(inside))
+    columns = ([numpy.ones_like(fitted_at)] + ([(fitted_at / top) ** 2] if rises else []) +
+               [1 / (1 + (fitted_at / corner) ** 2) for corner in CORNERS_HZ])
+    found = nonnegative_fit(numpy.column_stack(columns) / measured[:, None], numpy.ones(fitted_at.size))
     white = found[0]
     rise = found[1] / top ** 2 if rises else 0.0
     densities = tuple(found[2:] if rises else found[1:])
     fitted = Source(white, rise, densities, 0.0, 0.0)
-    error = max(abs(fitted.density(frequency) / density - 1) for frequency, density in inside)
+    error = float(numpy.max(numpy.abs(fitted.density(fitted_at) / measured - 1)))
 
     # The slow band carries what the table holds from 1 kHz to the split, less what the fitted parts put there,
     # both summed alike on the table's frequencies.
     low = noise.BAND_LOW_HZ
-    below = noise.integrate(list(points), low, SPLIT_HZ)
-    carried = noise.integrate([(frequency, fitted.density(frequency)) for frequency, _ in points], low, SPLIT_HZ)
+    below = noise.integrate(points, low, SPLIT_HZ)
+    carried = noise.integrate(numpy.column_stack((frequency, fitted.density(frequency))), low, SPLIT_HZ)
     if carried > below * (1 + 1e-9):
         raise JitterError(f"{what}: the fit puts {carried:.3g} between {low:g} Hz and {SPLIT_HZ:g} Hz, more than "
                           f"the measured {below:.3g}")
     return Source(white, rise, densities, max(below - carried, 0.0), error)
 
 
-def input_density(output: tuple[tuple[float, float], ...], response: list[list[float]], what: str
+def input_density(output: tuple[tuple[float, float], ...], response: tuple[ArrayLike, ArrayLike], what: str
                   ) -> tuple[tuple[float, float], ...]:
     """The first stage's output noise referred to VIN at each frequency, the response taken between its points
     on logarithmic scales, since ngspice's ac grid drifts from the noise grid."""
-    frequencies, magnitudes = response
-    if min(magnitudes) <= 0:
+    frequencies, magnitudes = (numpy.asarray(column, dtype=float) for column in response)
+    if magnitudes.min() <= 0:
         raise JitterError(f"{what}: a response of zero")
-    if frequencies[0] > output[0][0] * (1 + 1e-9) or frequencies[-1] < output[-1][0] * (1 - 1e-9):
+    frequency, density = numpy.asarray(output, dtype=float).reshape(-1, 2).T
+    if frequencies[0] > frequency[0] * (1 + 1e-9) or frequencies[-1] < frequency[-1] * (1 - 1e-9):
         raise JitterError(f"{what}: the response spans {frequencies[0]:g} to {frequencies[-1]:g} Hz, not the "
-                          f"spectrum's {output[0][0]:g} to {output[-1][0]:g} Hz")
-    found = []
-    index = 0
-    for frequency, density in output:
-        while index < len(frequencies) - 2 and frequencies[index + 1] < frequency:
-            index += 1
-        share = math.log(frequency / frequencies[index]) / math.log(frequencies[index + 1] / frequencies[index])
-        magnitude = magnitudes[index] * (magnitudes[index + 1] / magnitudes[index]) ** share
-        found.append((frequency, density / magnitude ** 2))
-    return tuple(found)
+                          f"spectrum's {frequency[0]:g} to {frequency[-1]:g} Hz")
+    magnitude = numpy.exp(numpy.interp(numpy.log(frequency), numpy.log(frequencies), numpy.log(magnitudes)))
+    return tuple(zip(frequency.tolist(), (density / magnitude ** 2).tolist()))
 
 
 # drawing the sources
@@ -245,17 +215,18 @@ def samples(source: Source, count: int, step: float, generator: random.Random) -
     from a draw of its own spread, so that it is stationary from the first point.
     """
     white = math.sqrt(source.white / (2 * step))
-    values = [0.0] + [generator.gauss(0, white) for _ in range(count - 1)]
+    values = numpy.array([0.0] + [generator.gauss(0, white) for _ in range(count - 1)])
     for index, corner in enumerate(CORNERS_HZ):
         deviation = math.sqrt(source.section_variance(index))
         decay = math.exp(-2 * math.pi * corner * step)
         kick = deviation * math.sqrt(1 - decay ** 2)
-        state = generator.gauss(0, deviation)
-        for point in range(count):
-            values[point] += state
-            state = decay * state + generator.gauss(0, kick)
+
+        # One kick more than the points is drawn and left unused, so that each seed draws the sources it drew
+        # when the state was stepped point by point.
+        drawn = [generator.gauss(0, deviation)] + [generator.gauss(0, kick) for _ in range(count)]
+        values += scipy.signal.lfilter([1.0], [1.0, -decay], drawn[:count])
     slow = generator.gauss(0, math.sqrt(source.slow))
-    return [value + slow for value in values]
+    return (values + slow).tolist()
 
 
 def rise_samples(source: Source, count: int, step: float, generator: random.Random) -> list[float]:
@@ -348,7 +319,15 @@ def reference(netlist: Path, corner, folder: Path) -> Reference:
     header = "\n".join([".option seed=1", *corner_header(corner)]) + "\n"
     try:
         measurement = noise.measure(netlist, header, corner.vdd, folder)
-        figures, band_high = noise.evaluate(measurement, corner.temp)
+    except (noise.NoiseError, ValueError) as error:
+        raise JitterError(f"noise testbench: {error}") from None
+    return reference_of(measurement, corner.temp)
+
+
+def reference_of(measurement: noise.Measurement, temperature: float) -> Reference:
+    """The worst crossing of the noise testbench's measurement and the time step that its band gives."""
+    try:
+        figures, band_high = noise.evaluate(measurement, temperature)
     except (noise.NoiseError, ValueError) as error:
         raise JitterError(f"noise testbench: {error}") from None
     index = worst(figures)
@@ -364,31 +343,18 @@ def reference(netlist: Path, corner, folder: Path) -> Reference:
 
 def read_state(path: Path) -> dict[str, float]:
     """Node voltages of the cell at the last point of an ASCII raw file, checked for settling."""
+    if not path.is_file():
+        raise JitterError(f"{path}: the settling run wrote no such file")
     try:
-        lines = path.read_text().split("\n")
-    except OSError:
-        raise JitterError(f"{path}: the settling run wrote no such file") from None
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise JitterError(f"{path}: no ASCII raw header") from None
-    names = []
-    for line in lines[start:start + count]:
-        words = line.split()
-        if len(words) != 3:
-            raise JitterError(f"{path}: garbled variable line {line!r}")
-        names.append(words[1])
-    numbers = " ".join(lines[values_at:]).split()
-    if points < 2 or len(numbers) != points * (count + 1):
-        raise JitterError(f"{path}: {len(numbers)} numbers, not {points} points of {count} variables")
-    try:
-        first = [float(word) for word in numbers[1:count + 1]]
-        last = [float(word) for word in numbers[-count:]]
-    except ValueError:
-        raise JitterError(f"{path}: a value is not a number") from None
+        raw = RawRead(str(path), verbose=False, dialect="ngspice")
+        names = raw.get_trace_names()
+        waves = [raw.get_trace(name).get_wave() for name in names]
+    except (SpiceReadException, ValueError, IndexError, KeyError) as error:
+        raise JitterError(f"{path}: the raw file's header or numbers are garbled or end early: {error}") from None
+    if len(waves[0]) < 2:
+        raise JitterError(f"{path}: {len(waves[0])} points of numbers, not at least 2")
+    first = [float(wave[0]) for wave in waves]
+    last = [float(wave[-1]) for wave in waves]
 
     # nets of the cell, without the models' internal nodes
     state = {}
@@ -407,51 +373,55 @@ def read_state(path: Path) -> dict[str, float]:
     return state
 
 
-def read_wave(path: Path, names: tuple[str, ...], scale: str = "time") -> list[list[float]]:
-    """Columns of a wrdata file with the vector names as header, the scale first."""
+def read_wave(path: Path, names: tuple[str, ...], scale: str = "time") -> list[numpy.ndarray]:
+    """Columns of a wrdata file with the vector names as header, the scale first and rising."""
     try:
         lines = [line for line in path.read_text().split("\n") if line.strip()]
     except OSError:
         raise JitterError(f"{path}: the run wrote no such file") from None
     if not lines:
         raise JitterError(f"{path}: empty file")
+
+    # the shared reader takes the scale's name on trust
     if lines[0].split() != [scale, *names]:
         raise JitterError(f"{path}: header is {lines[0].strip()!r}, not {scale} and {' '.join(names)}")
-    columns: list[list[float]] = [[] for _ in range(len(names) + 1)]
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            row = []
-        if len(row) != len(names) + 1:
-            raise JitterError(f"{path}:{number}: garbled row {line.strip()!r}")
-        if not all(math.isfinite(value) for value in row):
-            raise JitterError(f"{path}:{number}: a value is not finite")
-        if columns[0] and row[0] <= columns[0][-1]:
-            raise JitterError(f"{path}:{number}: the {scale} does not rise")
-        for column, value in zip(columns, row):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise JitterError(f"{path}: fewer than 2 rows")
+    try:
+        table = wave.read_table(path, names)
+    except wave.WaveError as error:
+        # the shared reader names no line for a value that is not a number, so the first such row is named here
+        row = next((number for number, line in enumerate(lines[1:], start=2) if _garbled(line, len(names) + 1)),
+                   None)
+        if row is None:
+            raise JitterError(str(error)) from None
+        raise JitterError(f"{path}:{row}: garbled row {lines[row - 1].strip()!r}") from None
+    columns = [table["scale"], *(table[name] for name in names)]
+    falling = numpy.flatnonzero(numpy.diff(columns[0]) <= 0)
+    if falling.size:
+        raise JitterError(f"{path}:{falling[0] + 3}: the {scale} does not rise")
     return columns
 
 
-def rising(times: list[float], values: list[float], level: float, what: str) -> float:
+def _garbled(line: str, count: int) -> bool:
+    words = line.split()
+    try:
+        return len(words) != count or not all(math.isfinite(float(word)) for word in words)
+    except ValueError:
+        return True
+
+
+def rising(times: numpy.ndarray, values: numpy.ndarray, level: float, what: str) -> float:
     """First time the values rise through the level, between the two points around it."""
-    for index in range(len(times) - 1):
-        if values[index] < level <= values[index + 1]:
-            share = (level - values[index]) / (values[index + 1] - values[index])
-            return times[index] + share * (times[index + 1] - times[index])
-    raise JitterError(f"{what} never rises through {level:.6g} (from {values[0]:.6g}, at most {max(values):.6g})")
+    found = wave.crossings(times, values, level, True)
+    if not found.size:
+        raise JitterError(f"{what} never rises through {level:.6g} (from {values[0]:.6g}, at most "
+                          f"{values.max():.6g})")
+    return float(found[0])
 
 
-def value_at(times: list[float], values: list[float], time: float, what: str) -> float:
+def value_at(times: numpy.ndarray, values: numpy.ndarray, time: float, what: str) -> float:
     if not times[0] <= time <= times[-1]:
         raise JitterError(f"{what}: {time * 1e9:.6g} ns lies outside the record")
-    index = next(index for index in range(len(times) - 1) if times[index + 1] >= time)
-    share = (time - times[index]) / (times[index + 1] - times[index])
-    return values[index] + share * (values[index + 1] - values[index])
+    return float(numpy.interp(time, times, values))
 
 
 def read_ramp(path: Path, level: float, vdd: float, settled_ramp: float) -> Ramp:
@@ -462,19 +432,21 @@ def read_ramp(path: Path, level: float, vdd: float, settled_ramp: float) -> Ramp
     ramp_time = rising(times, ramp, level, f"{path}: RAMP")
     slope = (value_at(times, ramp, ramp_time + SLOPE_SPAN_S, f"{path}: RAMP")
              - value_at(times, ramp, ramp_time - SLOPE_SPAN_S, f"{path}: RAMP")) / (2 * SLOPE_SPAN_S)
-    return Ramp(ramp[0], ramp_time, rising(times, stage, 0.0, f"{path}: the first stage"),
+    return Ramp(float(ramp[0]), ramp_time, rising(times, stage, 0.0, f"{path}: the first stage"),
                 rising(times, out, vdd / 2, f"{path}: OUT"), slope)
 
 
 # statistics
 
-def spread(values: list[float], what: str) -> float:
+def spread(values: ArrayLike, what: str) -> float:
     """Sample standard deviation; fails on fewer than two values and on values that are all equal."""
-    if len(values) < 2:
-        raise JitterError(f"{what}: {len(values)} values, too few for a spread")
-    mean = math.fsum(values) / len(values)
-    deviation = math.sqrt(math.fsum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    if not deviation > 0:
+    values = numpy.asarray(values, dtype=float)
+    if values.size < 2:
+        raise JitterError(f"{what}: {values.size} values, too few for a spread")
+    deviation = float(numpy.std(values, ddof=1))
+
+    # equal values are tested as such, since their mean may differ from them in the last digit
+    if numpy.all(values == values[0]) or not deviation > 0:
         raise JitterError(f"{what}: every value is the same, so the noise sources are off")
     return deviation
 
@@ -486,34 +458,30 @@ def summarise(ramps: list[Ramp]) -> Spread:
     if not min(slopes) > 0:
         raise JitterError("a ramp's slope at the crossing is not above zero")
     return Spread(len(ramps), spread([ramp.stage_time for ramp in ramps], "first stage crossings"),
-                  spread([ramp.out_time for ramp in ramps], "OUT crossings"), math.fsum(slopes) / len(slopes))
+                  spread([ramp.out_time for ramp in ramps], "OUT crossings"), float(numpy.mean(slopes)))
 
 
-def weighted_variance(times: list[float], values: list[float]) -> float:
+def weighted_variance(times: numpy.ndarray, values: numpy.ndarray) -> float:
     """Variance over time of the straight lines through the points, about their mean."""
     span = times[-1] - times[0]
     if not span > 0:
         raise JitterError("a record of no length")
-    segments = list(zip(times, times[1:], values, values[1:]))
-    mean = math.fsum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in segments) / span
-    return math.fsum((t1 - t0) * ((v0 - mean) ** 2 + (v0 - mean) * (v1 - mean) + (v1 - mean) ** 2) / 3
-                     for t0, t1, v0, v1 in segments) / span
+    deviation = values - scipy.integrate.trapezoid(values, times) / span
+
+    # the square of a straight line from a to b integrates exactly to (a^2 + a b + b^2) / 3 over its step
+    early, late = deviation[:-1], deviation[1:]
+    return float(numpy.sum(numpy.diff(times) * (early ** 2 + early * late + late ** 2) / 3) / span)
 
 
-def static_variance(times: list[float], values: list[float], blocks: int = 8) -> tuple[float, float]:
+def static_variance(times: numpy.ndarray, values: numpy.ndarray, blocks: int = 8) -> tuple[float, float]:
     """Variance over the record, and its standard error from the variances of equal blocks of time."""
+    times, values = numpy.asarray(times, dtype=float), numpy.asarray(values, dtype=float)
     if len(values) < 16 * blocks:
         raise JitterError(f"{len(values)} points, too few for {blocks} blocks")
-    edges = [times[0] + (times[-1] - times[0]) * block / blocks for block in range(blocks + 1)]
-    parts = []
-    for low, high in zip(edges, edges[1:]):
-        inside = [index for index, time in enumerate(times) if low <= time <= high]
-        parts.append(weighted_variance([times[index] for index in inside], [values[index] for index in inside]))
+    edges = times[0] + (times[-1] - times[0]) * numpy.arange(blocks + 1) / blocks
+    parts = [weighted_variance(times[inside], values[inside])
+             for inside in ((times >= low) & (times <= high) for low, high in zip(edges, edges[1:]))]
     return weighted_variance(times, values), spread(parts, "static record blocks") / math.sqrt(blocks)
-
-
-def sinc(x: float) -> float:
-    return 1.0 if x == 0 else math.sin(x) / x
 
 
 def shaped(points: tuple[tuple[float, float], ...], step: float, record: float | None) -> float:
@@ -522,21 +490,22 @@ def shaped(points: tuple[tuple[float, float], ...], step: float, record: float |
 
     Straight lines between independent samples weigh a white density by sinc^4(pi f step).
     """
-    weighted = [(frequency, density * sinc(math.pi * frequency * step) ** 4
-                 * (1 - sinc(math.pi * frequency * record) ** 2 if record else 1)) for frequency, density in points]
-    return noise.integrate(weighted, weighted[0][0], weighted[-1][0])
+    frequency, density = numpy.asarray(points, dtype=float).reshape(-1, 2).T
+    weight = numpy.sinc(frequency * step) ** 4
+    if record:
+        weight = weight * (1 - numpy.sinc(frequency * record) ** 2)
+    return noise.integrate(numpy.column_stack((frequency, density * weight)), frequency[0], frequency[-1])
 
 
 def ramp_expected(ramp: Source, reference: Reference, resistance: float) -> float:
     """Variance of the fitted ramp source at the crossing, integrated on the capacitor from the release and
     carried through the reset path's resistance into the reset level before it."""
     time, capacitance = reference.ramp_time, reference.crossing.capacitance
-    grid = [10 ** (index / 200) for index in range(0, 200 * 10 + 61)]
-    weighted = []
-    for frequency in grid:
-        weighted.append((frequency, ramp.density(frequency) * sinc(math.pi * frequency * reference.step) ** 4
-                         * noise.reset_kernel(frequency, time, capacitance, resistance, capacitance)))
-    return noise.integrate(weighted, grid[0], grid[-1]) + ramp.slow * (time / capacitance + resistance) ** 2
+    grid = 10 ** (numpy.arange(200 * 10 + 61) / 200)
+    weighted = (ramp.density(grid) * numpy.sinc(grid * reference.step) ** 4
+                * noise.reset_kernel(grid, time, capacitance, resistance, capacitance))
+    return (noise.integrate(numpy.column_stack((grid, weighted)), grid[0], grid[-1])
+            + ramp.slow * (time / capacitance + resistance) ** 2)
 
 
 # the runs

@@ -11,6 +11,8 @@ import time
 from pathlib import Path
 
 import numpy
+import scipy.integrate
+from numpy.typing import ArrayLike
 
 from boats import wave
 from boats.ngspice import ERROR, KIT, RunnerError, corner_header, environment, joined, pdk_root, spice_folder
@@ -128,35 +130,32 @@ class Figures:
 
 # integration
 
-def integrate(points: list[tuple[float, float]], low: float, high: float) -> float:
-    """Trapezoid on a log-spaced table; the table must span [low, high]."""
-    if not points or points[0][0] > low * (1 + 1e-9) or points[-1][0] < high * (1 - 1e-9):
-        span = f"{points[0][0]:.3g} Hz to {points[-1][0]:.3g} Hz" if points else "nothing"
+def integrate(points: ArrayLike, low: float, high: float) -> float:
+    """Trapezoid on a table of rising frequencies from low to high, the ends interpolated; the table must span them."""
+    table = numpy.asarray(points, dtype=float).reshape(-1, 2)
+    if not len(table) or table[0, 0] > low * (1 + 1e-9) or table[-1, 0] < high * (1 - 1e-9):
+        span = f"{table[0, 0]:.3g} Hz to {table[-1, 0]:.3g} Hz" if len(table) else "nothing"
         raise ValueError(f"table spans {span}, not {low:.3g} to {high:.3g}")
-    inside = [(frequency, level) for frequency, level in points if low <= frequency <= high]
-    ends = []
-    for edge in (low, high):
-        for (f0, y0), (f1, y1) in zip(points, points[1:]):
-            if f0 <= edge <= f1:
-                ends.append((edge, y0 + (y1 - y0) * (edge - f0) / (f1 - f0)))
-                break
-    table = sorted(set([ends[0]] + inside + [ends[1]]))
-    return math.fsum((f1 - f0) * (y0 + y1) / 2 for (f0, y0), (f1, y1) in zip(table, table[1:]))
+    frequency, level = table.T
+    if not numpy.all(numpy.diff(frequency) > 0):
+        raise ValueError("the table's frequencies do not rise")
+    grid = numpy.concatenate(([low], frequency[(frequency > low) & (frequency < high)], [high]))
+    return float(scipy.integrate.trapezoid(numpy.interp(grid, frequency, level), grid))
 
 
-def reset_kernel(frequency: float, time: float, capacitance: float, resistance: float,
-                 reset_capacitance: float) -> float:
+def reset_kernel(frequency: ArrayLike, time: float, capacitance: float, resistance: float,
+                 reset_capacitance: float) -> numpy.ndarray:
     """Weight of a current noise density at f after integrating it on C for a time T, with the same current
     flowing through the reset path before RST falls.
 
     During reset the current raises RAMP through the path's resistance in parallel with the node's capacitance, and
     from the release it is integrated on the capacitor, so noise slower than a conversion moves the crossing by
-    R + T/C per ampere rather than T/C.
+    R + T/C per ampere rather than T/C. The frequency may be an array.
     """
-    omega = 2 * math.pi * frequency
+    omega = 2 * numpy.pi * numpy.asarray(frequency, dtype=float)
     level = resistance / (1 + 1j * omega * resistance * reset_capacitance)
-    integrated = (complex(math.cos(omega * time), math.sin(omega * time)) - 1) / (1j * omega * capacitance)
-    return abs(level + integrated) ** 2
+    integrated = numpy.expm1(1j * omega * time) / (1j * omega * capacitance)
+    return numpy.abs(level + integrated) ** 2
 
 
 # readers
@@ -189,34 +188,22 @@ def read_values(path: Path, keys: tuple[str, ...]) -> dict[str, float]:
     return values
 
 
-def read_table(path: Path, names: tuple[str, ...]) -> dict[str, numpy.ndarray]:
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, the scale first."""
+def read_table(path: Path, names: tuple[str, ...], **options) -> dict[str, numpy.ndarray]:
+    """Columns of a wrdata file, the scale first; options as for wave.read_table."""
     try:
-        return wave.read_table(path, names)
+        return wave.read_table(path, names, **options)
     except wave.WaveError as error:
         raise NoiseError(str(error)) from None
 
 
 def read_spectrum(path: Path) -> tuple[tuple[float, float], ...]:
-    """Frequency and noise density per root hertz in two columns; returned as squared densities."""
-    try:
-        lines = path.read_text().splitlines()
-    except OSError:
-        raise NoiseError(f"{path}: the bench wrote no such file") from None
-    rows = []
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise NoiseError(f"{path}: garbled line {line!r}")
-        frequency, density = (_number(path, word) for word in words)
-        if frequency <= 0 or density < 0 or (rows and frequency <= rows[-1][0]):
-            raise NoiseError(f"{path}: line {line!r} breaks the rising frequencies or is negative")
-        rows.append((frequency, density ** 2))
-    if len(rows) < 2:
-        raise NoiseError(f"{path}: fewer than 2 rows")
-    return tuple(rows)
+    """Frequency and noise density per root hertz in two columns without a header; returned as squared
+    densities."""
+    table = read_table(path, ("density",), vecnames=False, rising=True)
+    frequency, density = table["scale"], table["density"]
+    if not (frequency[0] > 0 and numpy.all(density >= 0)):
+        raise NoiseError(f"{path}: a frequency is not above zero or a density is negative")
+    return tuple(zip(frequency.tolist(), (density ** 2).tolist()))
 
 
 def read_crossing(folder: Path, index: int) -> Crossing:
@@ -313,7 +300,7 @@ def reset_point(table: dict[str, numpy.ndarray], vdd: float, where: Path) -> tup
     # a higher RAMP sinks more current into the reset path, so the holding source's current falls
     if not slope < 0:
         raise NoiseError(f"{where}: the held RAMP's current rises with its level in reset, {slope:.3g} A/V")
-    reset_level = level[first] - current[first] / slope
+    reset_level = numpy.interp(0.0, current[[first + 1, first]], level[[first + 1, first]])
     return float(reset_level), float(-1 / slope)
 
 
@@ -329,8 +316,8 @@ def root(scale: numpy.ndarray, values: numpy.ndarray, first: int) -> float:
                                              domain=[-1, 1], window=[-1, 1])
     found = [item.real for item in fitted.roots() if abs(item.imag) < 1e-9 and -1e-9 <= item.real <= 1 + 1e-9]
     if len(found) != 1:
-        share = values[first] / (values[first] - values[first + 1])
-        return float(origin + share * span)
+        pair = first + numpy.argsort(values[first:first + 2])
+        return float(numpy.interp(0.0, values[pair], scale[pair]))
     return float(origin + found[0] * span)
 
 
@@ -636,8 +623,8 @@ def read_spectra(folder: Path, index: int, null: Null) -> Crossing:
 
 def window(crossings: list[Crossing]) -> float:
     """Time to cross from the lowest to the highest level, trapezoid on 1/s with s = I/C."""
-    inverse = [(crossing.level, crossing.capacitance / crossing.current) for crossing in crossings]
-    return math.fsum((v1 - v0) * (w0 + w1) / 2 for (v0, w0), (v1, w1) in zip(inverse, inverse[1:]))
+    inverse = [crossing.capacitance / crossing.current for crossing in crossings]
+    return float(scipy.integrate.trapezoid(inverse, [crossing.level for crossing in crossings]))
 
 
 def ramp_time(reset_level: float, crossings: list[Crossing], index: int) -> float:
@@ -650,11 +637,10 @@ def crossing_figures(crossing: Crossing, time: float, band_high: float, reset_ca
                      temperature: float, resistance: float = 0.0) -> Figures:
     """Comparator, ramp and kT/C terms at one crossing, the ramp integrated on RAMP for a time from reset and
     carried through the reset path's resistance before it."""
-    comparator = math.sqrt(integrate(list(crossing.comparator), BAND_LOW_HZ, band_high)) / crossing.gain
-    weighted = [(frequency, density * reset_kernel(frequency, time, crossing.capacitance, resistance,
-                                                   reset_capacitance))
-                for frequency, density in crossing.ramp]
-    ramp = math.sqrt(integrate(weighted, BAND_LOW_HZ, band_high))
+    comparator = math.sqrt(integrate(crossing.comparator, BAND_LOW_HZ, band_high)) / crossing.gain
+    frequency, density = numpy.asarray(crossing.ramp, dtype=float).reshape(-1, 2).T
+    weighted = density * reset_kernel(frequency, time, crossing.capacitance, resistance, reset_capacitance)
+    ramp = math.sqrt(integrate(numpy.column_stack((frequency, weighted)), BAND_LOW_HZ, band_high))
     ktc = math.sqrt(BOLTZMANN * (temperature + KELVIN) / reset_capacitance)
     return Figures(crossing.level, comparator, ramp, ktc)
 

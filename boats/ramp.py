@@ -5,7 +5,10 @@ import math
 import os
 import sys
 import tomllib
-from bisect import bisect_right
+
+import numpy
+
+from boats import wave
 
 RESAMPLE_POINTS = 1001
 DEFAULT_TARGETS = os.path.join("design", "vtc.targets.toml")
@@ -15,59 +18,13 @@ class RampError(Exception):
     """Keep the message to one line: main prints it as the only line on stderr."""
 
 
-def _number(token: str) -> float | None:
+def read_wave(path: str) -> tuple[numpy.ndarray, numpy.ndarray]:
+    """The optimiser writes the ramp without wr_vecnames, so a first line of numbers is read as data."""
     try:
-        return float(token)
-    except ValueError:
-        return None
-
-
-def read_wave(path: str) -> tuple[list[float], list[float]]:
-    """A file whose first line is two numbers has no header and is read as data from line 1."""
-    try:
-        with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RampError(f"{path}: cannot read: {getattr(error, 'strerror', None) or error}") from None
-
-    # drop blank tail
-    while lines and not lines[-1].strip():
-        lines.pop()
-    if not lines:
-        raise RampError(f"{path}:1: empty file")
-
-    # header or first row
-    first_tokens = lines[0].split()
-    first_values = [_number(token) for token in first_tokens]
-    if first_tokens and all(value is None for value in first_values):
-        start = 1
-    elif len(first_tokens) == 2 and all(value is not None for value in first_values):
-        start = 0
-    else:
-        raise RampError(f"{path}:1: garbled header or row: {lines[0].strip()!r}")
-
-    # data rows
-    times: list[float] = []
-    volts: list[float] = []
-    for index in range(start, len(lines)):
-        line_number = index + 1
-        tokens = lines[index].split()
-        if len(tokens) != 2:
-            problem = "missing row" if not tokens else f"expected 2 columns, got {len(tokens)}"
-            raise RampError(f"{path}:{line_number}: {problem}: {lines[index].strip()!r}")
-        t, v = _number(tokens[0]), _number(tokens[1])
-        if t is None or v is None:
-            raise RampError(f"{path}:{line_number}: garbled row: {lines[index].strip()!r}")
-        if not (math.isfinite(t) and math.isfinite(v)):
-            raise RampError(f"{path}:{line_number}: non-finite value: {lines[index].strip()!r}")
-        if times and t <= times[-1]:
-            raise RampError(
-                f"{path}:{line_number}: time {t!r} does not increase (previous {times[-1]!r})")
-        times.append(t)
-        volts.append(v)
-    if len(times) < 2:
-        raise RampError(f"{path}:{len(lines)}: fewer than 2 data rows")
-    return times, volts
+        table = wave.read_table(path, ("v(ramp)",), vecnames=None, rising=True)
+    except wave.WaveError as error:
+        raise RampError(str(error)) from None
+    return table["scale"], table["v(ramp)"]
 
 
 def read_targets(path: str) -> dict:
@@ -100,80 +57,48 @@ def read_window(path: str) -> tuple[float, float]:
     return low, high
 
 
-def _crossing_time(times: list[float], volts: list[float], index: int, level: float) -> float:
-    # interpolate within one step
-    time_start, time_end = times[index], times[index + 1]
-    volt_start, volt_end = volts[index], volts[index + 1]
-    return time_start + (level - volt_start) * (time_end - time_start) / (volt_end - volt_start)
-
-
-def crossings(times: list[float], volts: list[float], low: float, high: float
-              ) -> tuple[float, float]:
+def crossings(times, volts, low: float, high: float) -> tuple[float, float]:
     """Only rising crossings count: a sample below the level followed by one at or above it.
     The high crossing is the first one after the low crossing."""
-    count = len(times)
+    times, volts = numpy.asarray(times, dtype=float), numpy.asarray(volts, dtype=float)
 
     # low crossing
-    index_low = next((i for i in range(count - 1) if volts[i] < low <= volts[i + 1]), None)
-    if index_low is None:
-        raise RampError(f"never rises through A = {low:g} V (highest sample {max(volts):.6g} V)")
-    time_low = _crossing_time(times, volts, index_low, low)
+    lows = wave.crossings(times, volts, low, rising=True)
+    if not lows.size:
+        raise RampError(f"never rises through A = {low:g} V (highest sample {volts.max():.6g} V)")
+    time_low = float(lows[0])
 
-    # Search for the high crossing from the low crossing's own step, since one step may span
-    # both levels.
-    index_high = next((i for i in range(index_low, count - 1)
-                       if volts[i] < high <= volts[i + 1]), None)
-    if index_high is None:
-        highest = max(volts[index_low:])
+    # Take the first high crossing by time, not by step: one step may span both levels.
+    highs = wave.crossings(times, volts, high, rising=True)
+    highs = highs[highs >= time_low]
+    if not highs.size:
+        highest = volts[times >= time_low].max()
         raise RampError(
             f"rises through A = {low:g} V at {time_low * 1e9:.6g} ns but never reaches "
             f"B = {high:g} V after it (highest {highest:.6g} V)")
-    time_high = _crossing_time(times, volts, index_high, high)
-    return time_low, time_high
+    return time_low, float(highs[0])
 
 
-def resample(times: list[float], volts: list[float], time_low: float, time_high: float,
-             points: int = RESAMPLE_POINTS) -> tuple[list[float], list[float]]:
+def resample(times, volts, time_low: float, time_high: float,
+             points: int = RESAMPLE_POINTS) -> tuple[numpy.ndarray, numpy.ndarray]:
     if not (times[0] <= time_low < time_high <= times[-1]):
         raise RampError(f"window [{time_low!r}, {time_high!r}] s is not inside the waveform")
-
-    # Set the last point to time_high itself; time_low + (points - 1) * step can round past it.
-    step = (time_high - time_low) / (points - 1)
-    grid = [time_low + k * step for k in range(points - 1)] + [time_high]
-
-    # linear interpolation
-    values = []
-    segment = max(bisect_right(times, time_low) - 1, 0)
-    for t in grid:
-        while segment < len(times) - 2 and times[segment + 1] < t:
-            segment += 1
-        time_start, time_end = times[segment], times[segment + 1]
-        volt_start, volt_end = volts[segment], volts[segment + 1]
-        values.append(volt_start
-                      + (volt_end - volt_start) * (t - time_start) / (time_end - time_start))
-    return grid, values
+    grid = numpy.linspace(time_low, time_high, points)
+    return grid, numpy.interp(grid, times, volts)
 
 
-def fit(grid: list[float], values: list[float]) -> tuple[float, float, int]:
+def fit(grid, values) -> tuple[float, float, int]:
     """Return the slope in V/s, the largest |residual| in V and the grid index of that residual."""
-    count = len(grid)
-
-    # least-squares line
-    time_mean = math.fsum(grid) / count
-    volt_mean = math.fsum(values) / count
-    offsets = [t - time_mean for t in grid]
-    spread = math.fsum(offset * offset for offset in offsets)
-    if spread <= 0:
+    grid, values = numpy.asarray(grid, dtype=float), numpy.asarray(values, dtype=float)
+    if not numpy.ptp(grid) > 0:
         raise RampError("degenerate window: no time span to fit")
-    slope = math.fsum(offset * v for offset, v in zip(offsets, values)) / spread
 
-    # worst residual
-    worst, worst_index = -1.0, 0
-    for k, (offset, v) in enumerate(zip(offsets, values)):
-        residual = abs(v - (volt_mean + slope * offset))
-        if residual > worst:
-            worst, worst_index = residual, k
-    return slope, worst, worst_index
+    # Fit against the time from the window's start, which keeps the line's offset near the samples.
+    since = grid - grid[0]
+    slope, offset = numpy.polyfit(since, values, 1)
+    residuals = numpy.abs(values - (offset + slope * since))
+    worst_index = int(numpy.argmax(residuals))
+    return float(slope), float(residuals[worst_index]), worst_index
 
 
 def measure(times: list[float], volts: list[float], low: float, high: float) -> dict[str, float]:
@@ -190,7 +115,7 @@ def measure(times: list[float], volts: list[float], low: float, high: float) -> 
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m boats.ramp",
+    parser = argparse.ArgumentParser(prog="python -m boats.ramp",
                                      description="Post script of the ramp bench (benches/ramp.sp).")
     parser.add_argument("wave", nargs="?", help="wrdata file (default $SIGNOFF_DIR/ramp.txt)")
     parser.add_argument("--targets", default=DEFAULT_TARGETS,
@@ -199,31 +124,21 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        # wave file
-        wave = args.wave
-        if wave is None:
-            run_dir = os.environ.get("SIGNOFF_DIR")
-            if not run_dir:
-                raise RampError("no WAVE_FILE given and SIGNOFF_DIR is not set")
-            wave = os.path.join(run_dir, "ramp.txt")
-
-        # read and measure
+        path = wave.bench_file(args.wave, "ramp.txt")
         low, high = read_window(args.targets)
-        times, volts = read_wave(wave)
+        times, volts = read_wave(str(path))
 
         # Prefix measurement errors with the file name here, because only the readers
         # put it in their own messages.
         try:
             figures = measure(times, volts, low, high)
         except RampError as error:
-            raise RampError(f"{wave}: {error}") from None
-    except RampError as error:
+            raise RampError(f"{path}: {error}") from None
+    except (RampError, wave.WaveError) as error:
         print(f"boats.ramp: {error}", file=sys.stderr)
         return 1
 
-    # print figures
-    for name, value in figures.items():
-        print(f"{name} = {value:.9g}")
+    wave.print_figures(figures)
     return 0
 
 

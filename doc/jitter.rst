@@ -51,11 +51,11 @@ kT/C        a charge of rms sqrt(kT C) on the capacitance at the        0.092 fC
             lowest crossing, as the noise testbench takes it
 ==========  ==========================================================  ==========================================
 
-Each density is fitted from 100 kHz to a top frequency as a white part and five first-order sections with corners
-at 100 kHz, 316 kHz, 1 MHz, 3.16 MHz and 10 MHz, by non-negative least squares on the relative error. The
-comparator's fit also has a part that rises as f^2 and reaches the top of the noise testbench's band. The ramp's
-fit stops at 30 MHz. Below 100 kHz each source is a constant drawn for each ramp, whose variance is what the
-spectrum holds from 1 kHz to 100 kHz less what the fitted parts hold there. A conversion lasts about 0.23 us, so
+Each density is fitted from 100 kHz to a top frequency as a white part and five first-order sections with corners at
+100 kHz, 316 kHz, 1 MHz, 3.16 MHz and 10 MHz, by non-negative least squares on the relative error (scipy's
+``nnls``). The comparator's fit also has a part that rises as f^2 and reaches the top of the noise testbench's band.
+The ramp's fit stops at 30 MHz. Below 100 kHz each source is a constant drawn for each ramp, whose variance is what
+the spectrum holds from 1 kHz to 100 kHz less what the fitted parts hold there. A conversion lasts about 0.23 us, so
 noise below 100 kHz stays constant within it.
 
 The driver draws each source as samples one noise step apart, and ngspice joins them by straight lines. The noise

@@ -248,6 +248,11 @@ slip in R + T/C would miss by 30 %. It runs the secant search of the schematic's
 (``tests/cases/noise/secant_search.sp``) at tt on the schematic, and the sweep's nulls lie within 0.1 mV of its
 offsets at each level.
 
+``tests/test_stack_noise.py`` takes the files of the tt run in the sign-off run of commit ccc44fa, the spectra,
+the search and the reset level, and gives the figures that the run printed within 0.1 %. It holds every figure of
+the noise and jitter drivers on those files within 0.1 % of the hand-written integration, interpolation and fit
+that numpy and scipy replaced, which it keeps in ``tests/cases/stack/before_numerics.py``.
+
 The transient-noise testbench of ``doc/jitter.rst`` checks the total a second way, with its own measure of the
 reset path.
 

@@ -7,6 +7,11 @@ turn. For each candidate it sets the sizes with ``alterparam``, rebuilds the cir
 testbench's control lines in a folder of the candidate's own and prints the figures between two marker lines. The
 runner is ``boats/ngspice.py``.
 
+The runner does not use spicelib's simulator runners, which start one ngspice process for each netlist that they
+run and read its results from that run's raw file and log. Keeping one process for each corner and looping over the
+candidates in it with ``alterparam`` and ``reset`` saves the start of a process for every candidate. The benchmark
+below measures the gain.
+
 Running candidates
 ------------------
 

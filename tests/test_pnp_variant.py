@@ -41,3 +41,54 @@ def test_a_missing_netlist_fails(tmp_path):
     done, target = variant(tmp_path, "absent.spice")
     assert done.returncode != 0
     assert not target.exists()
+
+
+def test_the_extracted_cell_with_split_nets_keeps_the_pieces_on_its_pnps(tmp_path):
+    done, target = variant(tmp_path, "extracted.spice")
+    assert done.returncode == 0, done.stderr
+    lines = target.read_text().splitlines()
+    assert "XDCL DCL_C xramp_vcl__dw_11196_6268t0 DCL_E pnpMPA a=9p p=12u" in lines
+    assert "VDCL_E RAMP__label6xt3 DCL_E 0" in lines and "VDCL_C DCL_C VSS 0" in lines
+    assert "XDV DV_C VIN__label3xt0 DV_E pnpMPA a=100p p=40u" in lines
+    assert "VDV_E xcomp_e__emitter0xt6 DV_E 0" in lines and "VDV_C DV_C VSS 0" in lines
+    source = (CASES / "extracted.spice").read_text().splitlines()
+    assert [line for line in source if "dpantenna" not in line][2:-1] == \
+        [line for line in lines if not line.startswith(("XD", "VD"))][2:-1]
+    assert lines[1].startswith(".subckt vtc_pnp ") and lines[-1].lower() == ".ends vtc_pnp"
+
+
+def test_each_cell_ends_under_its_new_name(tmp_path):
+    done, target = variant(tmp_path, "cell.spice")
+    assert done.returncode == 0, done.stderr
+    ends = [line.lower() for line in target.read_text().splitlines() if line.lower().startswith(".ends")]
+    assert ends == [".ends vtc_pnp", ".ends vtc_ramp_pnp", ".ends vtc_comparator_pnp"]
+
+
+def test_a_junction_between_other_nets_fails(tmp_path):
+    done, target = variant(tmp_path, "swapped_junction.spice")
+    assert done.returncode != 0 and "left ['XDCL']" in done.stderr
+    assert not target.exists()
+
+
+def test_a_third_junction_fails(tmp_path):
+    done, target = variant(tmp_path, "third_junction.spice")
+    assert done.returncode != 0 and "left ['XDX']" in done.stderr
+    assert not target.exists()
+
+
+def test_a_junction_with_a_multiplier_fails(tmp_path):
+    done, target = variant(tmp_path, "multiplied_junction.spice")
+    assert done.returncode != 0 and "left ['XDCL']" in done.stderr
+    assert not target.exists()
+
+
+def test_a_missing_call_fails(tmp_path):
+    done, target = variant(tmp_path, "missing_call.spice")
+    assert done.returncode != 0 and "3 definitions and 1 calls" in done.stderr
+    assert not target.exists()
+
+
+def test_a_cell_cut_off_before_its_ends_fails(tmp_path):
+    done, target = variant(tmp_path, "cut_off.spice")
+    assert done.returncode != 0 and "2 definitions and 2 calls" in done.stderr
+    assert not target.exists()

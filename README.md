@@ -24,6 +24,27 @@ The project runs on a machine that has xschem, KLayout, ngspice, Magic, Netgen, 
 
 `signoff` judges the cell: DRC, LVS and extraction with the PDK's decks, and every row of the specification re-simulated on the extracted netlist over the corners and 30 mismatch samples. Only `SIGNOFF PASS` on its last line means the cell is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of unmet figures and unbuilt parts.
 
+The package's Python dependencies are listed in `pyproject.toml`, and `make test` installs them into `.venv`.
+
+| Package | What the project uses it for |
+|---|---|
+| sympy | the equation layer's relations, with their solutions, derivatives and integrals |
+| numpy | waveform, spectrum and polygon arithmetic in the post scripts, the checks, the optimiser and the datasheet |
+| scipy | integrals of noise spectra, and the transient-noise check's fitted and filtered noise sources |
+| optuna | the optimiser's TPE and random search |
+| pymoo | the optimiser's NSGA-II |
+| matplotlib | the datasheet's plots and the optimiser's front |
+| spicelib | the netlist editor that writes the cell's PNP variant for `make study-pnp` (`benches/pnp_variant.py`), and RawRead for the ASCII raw file of the settled state in the transient-noise check (`boats/jitter.py`) |
+| pytest | the tests that `make test` runs |
+| klayout | the GDS reader of the LEF writer and of the layout tests, while the layout generator and the own layout check run in the KLayout program |
+
+spicelib also runs simulators and reads other results. The project uses it for neither.
+
+| Job | Why spicelib does not do it here |
+|---|---|
+| Running ngspice | Its runners start one ngspice process for each run, and the batch runner keeps one process for each corner that runs the candidates in turn with `alterparam` and `reset`. |
+| Reading figures and waveforms | The testbenches print their figures as `name = value` lines and write their waveforms with `wrdata` as text columns, which RawRead does not read. `boats/wave.py` reads every such file. |
+
 ## Commands
 
 On a fresh machine, from the repository's root:
