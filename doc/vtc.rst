@@ -113,6 +113,6 @@ and the ff, 85 C, 3.0 V crossing. Of the clamp's current, 31 % to 68 % then flow
 of DV's, so the VIN driver sinks only 2.9 uA to 11 uA. The reverse-VBE row still holds, at 0.958 V as with the
 junction model, and so does the VCE row. The clamp level does not. The PNP has less series resistance than the
 junction model, so RAMP stops 0.10 V to 0.32 V lower, at 2.32 V at the ff, 85 C, 3.0 V crossing. There the
-clamp's current near B bends the ramp to 0.107 % on the extracted cell, past the 0.1 % row, against 0.072 % with
+clamp's current near B bends the ramp to 0.107 % on the extracted cell, past the 0.1 % row, against 0.071 % with
 the junction model. That case is listed as ``miss:clamp_pnp_ff_hot``. At the four sign-off corners of the study
-the ramp stays within 0.046 %.
+the ramp stays within 0.045 %. These figures are from ``make study-pnp`` at commit 4a4037d.
