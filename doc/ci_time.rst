@@ -2,37 +2,42 @@ CI time
 =======
 
 CI must finish within 60 minutes on 2 cores. The table gives ``bash .ci/run`` on a clean clone with an empty HOME
-on this project's build machine, held to two of its cores with ``taskset -c 0,1``, at commit 3a8ef89, the landing
-of the shielded RAMP run, the own layout check and the planted faults of the ramp and the layout. A sign-off run on
-six other cores shared the machine for its first 18 minutes.
+on this project's build machine, held to two of its cores with ``taskset -c 0,1``, at commit d290ea9, which adds
+the symbol, LEF and datasheet of the cell, the noise search's shunted attempts and the move to numpy, scipy and
+spicelib. Nothing else ran on the machine's other six cores.
 
 ===================================  ====================
 Step                                 2 cores
 ===================================  ====================
-Netlist and GDS                      1 min 21 s
+Netlist and GDS                      38 s
 Own layout check                     1 s
-Tests, virtual environment included  6 min 45 s
-Sign-off: DRC, LVS and extraction    39 s
-Sign-off: testbenches                34 min 41 s
-Sign-off: planted faults             5 min 19 s
-Whole run                            48 min 9 s
+Tests, virtual environment included  4 min 15 s
+Sign-off: DRC, LVS and extraction    21 s
+Sign-off: testbenches                16 min 46 s
+Sign-off: planted faults             2 min 58 s
+Whole run                            24 min 39 s
 ===================================  ====================
 
-The whole run took 88 CPU-minutes of user time. The testbenches are 252 runs of ngspice on the R/C-extracted
+The whole run took 44 CPU-minutes of user time. The testbenches are 252 runs of ngspice on the R/C-extracted
 netlist: ramp, delay, startup and vce at the six corners and over 30 mismatch samples at tt, vce again over 30
 samples at ss_cold_3v6, supply at the six corners at 3.3 V, at each corner's own supply and over the 30 samples,
-and noise at the six corners and over the 30 samples.
+and noise at the six corners and over the 30 samples. The tests are 1145, against 986 at commit d252448.
 
 ==========  ======  ==================  ======================================================================
 Testbench   Runs    Median run          Notes
 ==========  ======  ==================  ======================================================================
-ramp        36      9.4 s
-delay       36      15.0 s              one transient of 12.1 us, Gear at a 5 ns step
-startup     36      8.2 s               one transient of 7.1 us, Gear at a 5 ns step
-supply      42      13.8 s
-vce         66      20.3 s              three transients of 10 us, 5 us and 10 us at reltol 1e-4
-noise       36      20.4 s              a search and a crossings run, without KLU
+ramp        36      3.7 s
+delay       36      7.3 s               one transient of 12.1 us, Gear at a 5 ns step
+startup     36      4.2 s               one transient of 7.1 us, Gear at a 5 ns step
+supply      42      5.4 s
+vce         66      10.7 s              three transients of 10 us, 5 us and 10 us at reltol 1e-4
+noise       36      9.6 s               a search and a crossings run, without KLU
 ==========  ======  ==================  ======================================================================
+
+The same steps at commit 3a8ef89 took 48 min 9 s and 88 CPU-minutes, with the testbenches at 34 min 41 s and
+median runs of 9.4 s for ramp, 15.0 s for delay, 8.2 s for startup, 13.8 s for supply, 20.3 s for vce and 20.4 s
+for noise. A sign-off run on six other cores shared the machine for the first 18 minutes of that run. The decks and
+the number of runs are the same at both commits, so most of the difference is the machine's load.
 
 A run's time is from its netlist to its last file, with two runs sharing the two cores.
 

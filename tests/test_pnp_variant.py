@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "pnp_variant.py"
 CASES = ROOT / "tests" / "cases" / "pnp"
@@ -64,31 +66,14 @@ def test_each_cell_ends_under_its_new_name(tmp_path):
     assert ends == [".ends vtc_pnp", ".ends vtc_ramp_pnp", ".ends vtc_comparator_pnp"]
 
 
-def test_a_junction_between_other_nets_fails(tmp_path):
-    done, target = variant(tmp_path, "swapped_junction.spice")
-    assert done.returncode != 0 and "left ['XDCL']" in done.stderr
-    assert not target.exists()
-
-
-def test_a_third_junction_fails(tmp_path):
-    done, target = variant(tmp_path, "third_junction.spice")
-    assert done.returncode != 0 and "left ['XDX']" in done.stderr
-    assert not target.exists()
-
-
-def test_a_junction_with_a_multiplier_fails(tmp_path):
-    done, target = variant(tmp_path, "multiplied_junction.spice")
-    assert done.returncode != 0 and "left ['XDCL']" in done.stderr
-    assert not target.exists()
-
-
-def test_a_missing_call_fails(tmp_path):
-    done, target = variant(tmp_path, "missing_call.spice")
-    assert done.returncode != 0 and "3 definitions and 1 calls" in done.stderr
-    assert not target.exists()
-
-
-def test_a_cell_cut_off_before_its_ends_fails(tmp_path):
-    done, target = variant(tmp_path, "cut_off.spice")
-    assert done.returncode != 0 and "2 definitions and 2 calls" in done.stderr
+@pytest.mark.parametrize("case, says", [
+    ("swapped_junction.spice", "left ['XDCL']"),
+    ("third_junction.spice", "left ['XDX']"),
+    ("multiplied_junction.spice", "left ['XDCL']"),
+    ("missing_call.spice", "3 definitions and 1 calls"),
+    ("cut_off.spice", "2 definitions and 2 calls"),
+])
+def test_a_netlist_off_the_expected_cells_or_junctions_fails_and_writes_nothing(tmp_path, case, says):
+    done, target = variant(tmp_path, case)
+    assert done.returncode != 0 and says in done.stderr
     assert not target.exists()
