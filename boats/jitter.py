@@ -15,8 +15,6 @@ import scipy.integrate
 import scipy.optimize
 import scipy.signal
 from numpy.typing import ArrayLike
-from spicelib import RawRead
-from spicelib.raw.raw_classes import SpiceReadException
 
 from boats import noise, wave
 from boats.ngspice import ERROR, RunnerError, corner_header, corner_libraries, environment, joined, spice_folder
@@ -343,18 +341,31 @@ def reference_of(measurement: noise.Measurement, temperature: float) -> Referenc
 
 def read_state(path: Path) -> dict[str, float]:
     """Node voltages of the cell at the last point of an ASCII raw file, checked for settling."""
-    if not path.is_file():
-        raise JitterError(f"{path}: the settling run wrote no such file")
     try:
-        raw = RawRead(str(path), verbose=False, dialect="ngspice")
-        names = raw.get_trace_names()
-        waves = [raw.get_trace(name).get_wave() for name in names]
-    except (SpiceReadException, ValueError, IndexError, KeyError) as error:
-        raise JitterError(f"{path}: the raw file's header or numbers are garbled or end early: {error}") from None
-    if len(waves[0]) < 2:
-        raise JitterError(f"{path}: {len(waves[0])} points of numbers, not at least 2")
-    first = [float(wave[0]) for wave in waves]
-    last = [float(wave[-1]) for wave in waves]
+        lines = path.read_text().split("\n")
+    except OSError:
+        raise JitterError(f"{path}: the settling run wrote no such file") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise JitterError(f"{path}: no ASCII raw header") from None
+    names = []
+    for line in lines[start:start + count]:
+        words = line.split()
+        if len(words) != 3:
+            raise JitterError(f"{path}: garbled variable line {line!r}")
+        names.append(words[1])
+    numbers = " ".join(lines[values_at:]).split()
+    if points < 2 or len(numbers) != points * (count + 1):
+        raise JitterError(f"{path}: {len(numbers)} numbers, not {points} points of {count} variables")
+    try:
+        first = [float(word) for word in numbers[1:count + 1]]
+        last = [float(word) for word in numbers[-count:]]
+    except ValueError:
+        raise JitterError(f"{path}: a value is not a number") from None
 
     # nets of the cell, without the models' internal nodes
     state = {}

@@ -297,17 +297,26 @@ def test_a_garbled_spectrum_names_its_line(tmp_path):
         noise.read_spectrum(path)
 
 
-# the settled state, an ASCII raw file read by spicelib
+# the settled state's ASCII raw file
+# spicelib's RawRead loops without end on a file with numbers past its last point, so the driver keeps its own
+# reader, which counts them.
 
-def test_the_settled_state_reads_as_the_hand_written_reader_read_it():
-    path = ROOT / "tests" / "cases" / "jitter" / "settled_raw.txt"
-    assert jitter.read_state(path) == before.read_state(path)
+def settled_with(tmp_path, change):
+    text = (ROOT / "tests" / "cases" / "jitter" / "settled_raw.txt").read_text()
+    path = tmp_path / "settled.raw"
+    path.write_text(change(text))
+    return path
 
 
 def test_a_raw_file_with_one_point_fails(tmp_path):
-    text = (ROOT / "tests" / "cases" / "jitter" / "settled_raw.txt").read_text()
-    head, values = text.split("Values:\n")
-    path = tmp_path / "settled.raw"
-    path.write_text(head.replace("No. Points: 2", "No. Points: 1") + "Values:\n" + values.split(" 1\t")[0])
-    with pytest.raises(jitter.JitterError, match="1 points of numbers, not at least 2"):
-        jitter.read_state(path)
+    def one_point(text):
+        head, values = text.split("Values:\n")
+        return head.replace("No. Points: 2", "No. Points: 1") + "Values:\n" + values.split(" 1\t")[0]
+
+    with pytest.raises(jitter.JitterError, match="numbers, not 1 points of 6 variables"):
+        jitter.read_state(settled_with(tmp_path, one_point))
+
+
+def test_a_raw_file_with_a_number_past_its_last_point_fails(tmp_path):
+    with pytest.raises(jitter.JitterError, match="15 numbers, not 2 points of 6 variables"):
+        jitter.read_state(settled_with(tmp_path, lambda text: text + "\t5.0e-01\n"))

@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import math
 import random
-import re
 import types
 from dataclasses import dataclass
 from itertools import product
@@ -11,8 +10,8 @@ from pathlib import Path
 
 import numpy
 
-from boats.jitter import CORNERS_HZ, MINIMUM_RAMPS, SECTIONS, SETTLED_V, SLOPE_SPAN_S, SPLIT_HZ, START_V, JitterError, \
-    Ramp, Reference, Spread
+from boats.jitter import CORNERS_HZ, MINIMUM_RAMPS, SECTIONS, SLOPE_SPAN_S, SPLIT_HZ, START_V, JitterError, Ramp, \
+    Reference, Spread
 from boats.noise import BAND_LOW_HZ, BOLTZMANN, KELVIN, Crossing, Figures, NoiseError, _number, sign_changes
 
 
@@ -396,48 +395,3 @@ def read_spectrum(path: Path) -> tuple[tuple[float, float], ...]:
     if len(rows) < 2:
         raise NoiseError(f"{path}: fewer than 2 rows")
     return tuple(rows)
-
-
-def read_state(path: Path) -> dict[str, float]:
-    """Node voltages of the cell at the last point of an ASCII raw file, checked for settling."""
-    try:
-        lines = path.read_text().split("\n")
-    except OSError:
-        raise JitterError(f"{path}: the settling run wrote no such file") from None
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise JitterError(f"{path}: no ASCII raw header") from None
-    names = []
-    for line in lines[start:start + count]:
-        words = line.split()
-        if len(words) != 3:
-            raise JitterError(f"{path}: garbled variable line {line!r}")
-        names.append(words[1])
-    numbers = " ".join(lines[values_at:]).split()
-    if points < 2 or len(numbers) != points * (count + 1):
-        raise JitterError(f"{path}: {len(numbers)} numbers, not {points} points of {count} variables")
-    try:
-        first = [float(word) for word in numbers[1:count + 1]]
-        last = [float(word) for word in numbers[-count:]]
-    except ValueError:
-        raise JitterError(f"{path}: a value is not a number") from None
-
-    # nets of the cell, without the models' internal nodes
-    state = {}
-    for name, early, late in zip(names, first, last):
-        found = re.fullmatch(r"v\((xdut\.[\w.]+|ramp|out|ibias)\)", name)
-        if not found:
-            continue
-        if not (math.isfinite(early) and math.isfinite(late)):
-            raise JitterError(f"{path}: {name} is not finite")
-        if abs(late - early) > SETTLED_V:
-            raise JitterError(f"{path}: {name} moves {abs(late - early) * 1e3:.3g} mV over the saved end of the "
-                              f"power-up, not settled")
-        state[found.group(1)] = late
-    if "ramp" not in state or "xdut.xcomp.o1" not in state:
-        raise JitterError(f"{path}: the cell's nets are missing")
-    return state

@@ -34,16 +34,17 @@ The package's Python dependencies are listed in `pyproject.toml`, and `make test
 | optuna | the optimiser's TPE and random search |
 | pymoo | the optimiser's NSGA-II |
 | matplotlib | the datasheet's plots and the optimiser's front |
-| spicelib | the netlist editor that writes the cell's PNP variant for `make study-pnp` (`benches/pnp_variant.py`), and RawRead for the ASCII raw file of the settled state in the transient-noise check (`boats/jitter.py`) |
+| spicelib | the netlist editor that writes the cell's PNP variant for `make study-pnp` (`benches/pnp_variant.py`) |
 | pytest | the tests that `make test` runs |
 | klayout | the GDS reader of the LEF writer and of the layout tests, while the layout generator and the own layout check run in the KLayout program |
 
-spicelib also runs simulators and reads other results. The project uses it for neither.
+spicelib also runs simulators and reads their results. The project uses it for neither.
 
 | Job | Why spicelib does not do it here |
 |---|---|
 | Running ngspice | Its runners start one ngspice process for each run, and the batch runner keeps one process for each corner that runs the candidates in turn with `alterparam` and `reset`. |
 | Reading figures and waveforms | The testbenches print their figures as `name = value` lines and write their waveforms with `wrdata` as text columns, which RawRead does not read. `boats/wave.py` reads every such file. |
+| Reading the settled state's raw file | RawRead 1.6.4 loops without end on an ASCII raw file with numbers past its last point, so `boats/jitter.py` reads that one file itself and counts its numbers. |
 
 ## Commands
 
