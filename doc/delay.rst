@@ -170,10 +170,11 @@ ss, R and C bcs       0.143 ns    213.1 ns        0.063 %                0
 ff, R and C wcs       0.169 ns    276.2 ns        0.061 %                1
 ====================  ==========  ==============  =====================  ================
 
-At ff, 85 C, 3.0 V the conversion error is 0.387 %, past the 0.1 % row. RAMP stands at 0.879 V when RST falls
-at the eight levels from A to 1.975 V, within 0.7 mV, and at 0.885 V at B. The conversion at B therefore starts
-6.2 mV high, and its RST-to-OUT time lies 3.9 mV below the line through all nine, taken at the input. This is the E-to-RAMP diode's current at the
-end of a reset with VIN = B, the case of ``reset_diode_current``, which the vce testbench measures as 369 nA
-there at the nominal crossing (``signoff sim signoff/vtc_crossings.toml ramp vce --corner cross_ff_hot_3v0
---samples 0`` at the same commit). The reset path carries it, so the level rises with VIN, to 0.952 V with VIN at
-2.25 V in the ramp testbench. Both figures stand in ``miss:reset_diode_ff_hot``.
+At ff, 85 C, 3.0 V the conversion error is 0.387 %, past the 0.1 % row. It fails in the same way at ff and 85 C
+with 3.3 V and 3.6 V supplies. RAMP stands at 0.879 V when RST falls at the eight levels from A to 1.975 V, within
+0.7 mV, and at 0.885 V at B. The conversion at B therefore starts 6.2 mV high, and its RST-to-OUT time lies 3.9 mV
+below the line through all nine, taken at the input. This is the E-to-RAMP diode's current at the end of a reset
+with VIN = B, the case of ``reset_diode_current``, which the vce testbench measures as 369 nA there at the nominal
+crossing (``signoff sim signoff/vtc_crossings.toml ramp vce --corner cross_ff_hot_3v0 --samples 0`` at the same
+commit). The reset path carries it, so the level rises with VIN, to 0.952 V with VIN at 2.25 V in the ramp
+testbench. Both figures stand in ``miss:reset_diode_ff_hot``.

@@ -54,8 +54,17 @@ Delay spread over the window    0.115 ns to 0.180 ns       0.116 ns to 0.180 ns
 RST falling to OUT at B         228.6 ns to 264.1 ns       234.0 ns to 266.5 ns
 Straight-line error             0.054 % to 0.074 %         0.042 % to 0.072 %
 Conversions lost at power-up    0, and 1 at ss_hot and     0
-                                ss_cold_3v6
+                                ss_cold_3v6, with IBIAS
+                                applied before VDD rises
+                                over 1 us; with IBIAS
+                                rising together with VDD,
+                                or VDD rising in 100 ns,
+                                the first conversion is
+                                lost at tt as well
 ==============================  =========================  =========================
+
+At ff and 85 C the straight-line error fails its 0.1 % row at every supply from 3.0 V to 3.6 V, because the
+E-to-RAMP diode lifts the reset level when VIN is near B (``miss:reset_diode_ff_hot``).
 
 The first stage is an npn13G2 pair on a 20 uA tail with a folded cascode whose gates follow the emitter node E, so
 that the collectors sit about 0.6 V above E over the whole window. Its outputs, near 0.3 V, drive a PMOS pair with
